@@ -1,0 +1,45 @@
+CELLS := calb_bias calb_fbc calb_divider calb_osc_core calb_steer calb_zcd calb_clc calb_driver calb_power
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/calb.toml
+CORNER ?= tt
+
+# benches with no row of their own, printed on every run
+REVIEW_BENCHES := starved zcd clc
+
+.PHONY: all netlists main bench signoff review test lock clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a failed netlist, so the .subckt line is checked
+build/%.spice: xschem/%.sch
+	@mkdir -p build "$(HOME)/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build $*.sch > ../build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/$*.xschem.log; exit 1; }
+
+# the converter at 100 mV and 50 uA, printing valley and efficiency
+main: netlists
+	signoff sim $(CONFIG) efficiency_100mv --corner $(CORNER)
+
+# one bench at one corner while designing: make bench BENCH=idle CORNER=tt
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+review: netlists
+	@for bench in $(REVIEW_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+test: netlists review signoff
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+CALB load step from 5 to 100 uA in 1 us at 100 mV input
+.param vin=0.1 iload=5u istep=100u tstep=0.5m
+.include spice/calb_boost.spice
+.include benches/board.spice
+.ic v(vout)=1.15 v(vesr)=0
+
+.control
+save v(vout) xdut.en
+tran 1u 2.6m
+meas tran vout_min min v(vout)
+
+* regulation after the step, from the first rising edge of en to the second
+meas tran t_first when v(xdut.en)=0.8 rise=1 td=0.5m
+meas tran t_second when v(xdut.en)=0.8 rise=2 td=0.5m
+meas tran valley_after min v(vout) from=$&t_first to=$&t_second
+echo "vout_min = $&vout_min"
+echo "valley_after = $&valley_after"
+.endc
+.end
