@@ -8,11 +8,11 @@ ibias vdd ib 100n
 
 * sense resistor at the kelvin point, pgnd metal below it
 rpgnd csn 0 0.03
-vsense css csn pwl(0 0 20.1u 0 120.1u 20m 121u 20m 122u 0 130.1u 0 144.386u 20m 145u 20m 146u 0 150.1u 0 154.448u 20m 156u 20m)
+vsense css csn pwl(0 0 60.1u 0 160.1u 20m 161u 20m 162u 0 170.1u 0 184.386u 20m 185u 20m 186u 0 190.1u 0 194.448u 20m 196u 20m)
 rsense css cs 180
 
 * enable from the steering latch
-von ons 0 pwl(0 0 20u 0 20.002u {vdd} 121u {vdd} 121.002u 0 130u 0 130.002u {vdd} 145u {vdd} 145.002u 0 150u 0 150.002u {vdd})
+von ons 0 pwl(0 0 60u 0 60.002u {vdd} 161u {vdd} 161.002u 0 170u 0 170.002u {vdd} 185u {vdd} 185.002u 0 190u 0 190.002u {vdd})
 ron ons clc_on 1k
 con clc_on 0 5f
 
@@ -21,31 +21,47 @@ cload ilim 0 5f
 
 .control
 set num_threads=1
-tran 2n 156u
+tran 2n 196u
+let vs = v(cs) - v(csn)
 
-* very slow ramp sets the reference trip
+* failed measures keep these values
 let ref = -1
 let trip = -1
-let dslow = -1
-let dfast = -1
-meas tran ref find v(cs,csn) when v(ilim)={vdd/2} rise=1 td=20.05u
-meas tran refcsref find v(x1.csref,csn) at=19u
+let tslow = -1
+let tfast = -1
+let xslow = -1
+let xfast = -1
+let refcsref = -1
+let refcsn = 0
+
+* very slow ramp sets the reference trip
+meas tran ref find vs when v(ilim)={vdd/2} rise=1 td=60.05u
+meas tran refcsref find v(x1.csref) at=100u
+meas tran refcsn find v(csn) at=100u
 
 * slow and fast ramps
-meas tran trip find v(cs,csn) when v(ilim)={vdd/2} rise=1 td=130.05u
-meas tran tslow when v(ilim)={vdd/2} rise=1 td=130.05u
-meas tran tfast when v(ilim)={vdd/2} rise=1 td=150.05u
+meas tran trip find vs when v(ilim)={vdd/2} rise=1 td=170.05u
+meas tran tslow when v(ilim)={vdd/2} rise=1 td=170.05u
+meas tran tfast when v(ilim)={vdd/2} rise=1 td=190.05u
 if ref > 0
-  meas tran xslow when v(cs,csn)=$&ref rise=1 td=130.05u
-  meas tran xfast when v(cs,csn)=$&ref rise=1 td=150.05u
-  let dslow = (tslow - xslow)*1e9
-  let dfast = (tfast - xfast)*1e9
+  meas tran xslow when vs=$&ref rise=1 td=170.05u
+  meas tran xfast when vs=$&ref rise=1 td=190.05u
+end
+
+let delay_slow = 1e6
+let delay_fast = 1e6
+if xslow > 0 & tslow > 0
+  let delay_slow = (tslow - xslow)*1e9
+end
+if xfast > 0 & tfast > 0
+  let delay_fast = (tfast - xfast)*1e9
 end
 let trip_mv = trip*1e3
-let csref_mv = refcsref*1e3
+let csref_mv = (refcsref - refcsn)*1e3
+
 echo "trip = $&trip_mv"
-echo "delay_slow = $&dslow"
-echo "delay_fast = $&dfast"
+echo "delay_slow = $&delay_slow"
+echo "delay_fast = $&delay_fast"
 echo "csref = $&csref_mv"
 .endc
 .end

@@ -25,24 +25,31 @@ cdamp damp 0 5f
 .control
 set num_threads=1
 save v(run_on) v(run_off) v(bias_ok) v(half)
-tran 10n 100u 0 20n
+tran 0.5n 75u 0 0.5n
 
 let level = mean(v(half))
+
+* edges of cycles 2 to 4 after bias_ok
+* run_off can cross mid-rail a few ps before run_on does, so its search starts 50 ns early
 meas tran start when v(bias_ok)=$&level rise=1
 meas tran on_rise2 when v(run_on)=$&level td=$&start rise=2
 meas tran on_fall2 when v(run_on)=$&level td=$&on_rise2 fall=1
-meas tran off_rise2 when v(run_off)=$&level td=$&on_fall2 rise=1
+let early2 = on_fall2 - 50n
+meas tran off_rise2 when v(run_off)=$&level td=$&early2 rise=1
 meas tran off_fall2 when v(run_off)=$&level td=$&off_rise2 fall=1
 
 meas tran on_rise3 when v(run_on)=$&level td=$&start rise=3
 meas tran on_fall3 when v(run_on)=$&level td=$&on_rise3 fall=1
-meas tran off_rise3 when v(run_off)=$&level td=$&on_fall3 rise=1
+let early3 = on_fall3 - 50n
+meas tran off_rise3 when v(run_off)=$&level td=$&early3 rise=1
 meas tran off_fall3 when v(run_off)=$&level td=$&off_rise3 fall=1
 
 meas tran on_rise4 when v(run_on)=$&level td=$&start rise=4
 meas tran on_fall4 when v(run_on)=$&level td=$&on_rise4 fall=1
-meas tran off_rise4 when v(run_off)=$&level td=$&on_fall4 rise=1
+let early4 = on_fall4 - 50n
+meas tran off_rise4 when v(run_off)=$&level td=$&early4 rise=1
 meas tran off_fall4 when v(run_off)=$&level td=$&off_rise4 fall=1
+
 let t_on = (on_fall2 - on_rise2 + on_fall3 - on_rise3 + on_fall4 - on_rise4) / 3 * 1e6
 let t_off = (off_fall2 - off_rise2 + off_fall3 - off_rise3 + off_fall4 - off_rise4) / 3 * 1e9
 let ratio = t_on / t_off * 1000

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=NB}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {W/L=2.5 keeps 100 nA in weak inversion} 340 45 0 0 0.2 0.2 {}
+T {W/L=1.5 keeps 100 nA in weak inversion} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2a L=2.0 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=NB}
@@ -85,13 +85,13 @@ T {core copy pulls X low} 940 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CX model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l53 lab=X}
-T {1 pF holds X at the rail for 10 us} 1140 245 0 0 0.2 0.2 {}
+T {1 pF holds X at the rail during the ramp} 1140 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPX1 L=19 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l54 lab=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l56 lab=XP1}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l57 lab=VDD}
-T {12 in series for a 30 nA pull-up} 1340 245 0 0 0.2 0.2 {}
+T {12 in series, about 40 nA pull-up} 1340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPX2 L=19 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l58 lab=XP1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l59 lab=VSS}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 220 770 0 0 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l127 lab=PB}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l128 lab=IB_FBC}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l129 lab=VDD}
-T {unit copies, 100 nA each} 140 845 0 0 0.2 0.2 {}
+T {unit copies, 100 nA each at tt} 140 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MPO2 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l131 lab=PB}
@@ -200,12 +200,12 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l139 lab=PB}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l140 lab=OB}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l141 lab=VDD}
 T {biases MA} 740 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=MA L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=MA L=0.5 W=0.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l142 lab=OB}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l143 lab=OA}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l144 lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l145 lab=VSS}
-T {W=1 L=4 lvt, same density as the detector} 940 845 0 0 0.2 0.2 {}
+T {lvt W=0.8 L=0.5, same density as the detector} 940 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l146 lab=IB_OSC}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l147 lab=OB}

@@ -15,23 +15,23 @@ C {devices/iopin.sym} -400 -720 0 0 {name=p8 lab=PG}
 C {devices/iopin.sym} -400 -680 0 0 {name=p9 lab=DG}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MI1p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l2 lab=non_b}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l2 lab=n_on_b}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 lab=N_ON}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=VDD}
 T {small input loads the steering gate} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MI1n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 270 0 0 {name=l5 lab=non_b}
+C {devices/lab_pin.sym} 340 270 0 0 {name=l5 lab=n_on_b}
 C {devices/lab_pin.sym} 340 330 0 0 {name=l6 lab=PGND}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l7 lab=N_ON}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l8 lab=PGND}
 C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MI2p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 660 330 0 0 {name=l10 lab=pon_b}
+C {devices/lab_pin.sym} 660 330 0 0 {name=l10 lab=p_on_b}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l11 lab=P_ON}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l12 lab=VDD}
 T {small input loads the steering gate} 680 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=MI2n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l13 lab=pon_b}
+C {devices/lab_pin.sym} 980 270 0 0 {name=l13 lab=p_on_b}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l14 lab=PGND}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l15 lab=P_ON}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l16 lab=PGND}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1300 650 0 0 {name=l58 lab=dly_top}
 C {devices/lab_pin.sym} 1260 620 0 0 {name=l59 lab=ng_wait}
 C {devices/lab_pin.sym} 1300 620 0 0 {name=l60 lab=VDD}
 T {charges the dead-time delay} 1320 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 620 0 0 {name=RD1 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 620 0 0 {name=RD1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 590 0 0 {name=l61 lab=dly_top}
 C {devices/lab_pin.sym} 1600 650 0 0 {name=l62 lab=ng_go}
 C {devices/lab_pin.sym} 1580 620 0 0 {name=l63 lab=PGND}
@@ -108,7 +108,7 @@ T {fast reset of the delay} 1960 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 620 0 0 {name=CD1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 590 0 0 {name=l68 lab=ng_go}
 C {devices/lab_pin.sym} 2240 650 0 0 {name=l69 lab=PGND}
-T {about 140 fF with R for 6 ns} 2280 550 0 0 0.2 0.2 {}
+T {140 fF, with RD1 about 6.5 ns} 2280 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 620 0 0 {name=MD3p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 590 0 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 2580 650 0 0 {name=l71 lab=ng_go_b}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 940 0 0 {name=l81 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 320 940 0 0 {name=MN1p1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 910 0 0 {name=l82 lab=MN1_s0}
 C {devices/lab_pin.sym} 340 970 0 0 {name=l83 lab=ng_in}
-C {devices/lab_pin.sym} 300 940 0 0 {name=l84 lab=non_b}
+C {devices/lab_pin.sym} 300 940 0 0 {name=l84 lab=n_on_b}
 C {devices/lab_pin.sym} 340 940 0 0 {name=l85 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 640 940 0 0 {name=MN1n0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 910 0 0 {name=l86 lab=ng_in}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 660 940 0 0 {name=l89 lab=PGND}
 C {sky130_fd_pr/nfet_01v8.sym} 960 940 0 0 {name=MN1n1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 910 0 0 {name=l90 lab=ng_in}
 C {devices/lab_pin.sym} 980 970 0 0 {name=l91 lab=PGND}
-C {devices/lab_pin.sym} 940 940 0 0 {name=l92 lab=non_b}
+C {devices/lab_pin.sym} 940 940 0 0 {name=l92 lab=n_on_b}
 C {devices/lab_pin.sym} 980 940 0 0 {name=l93 lab=PGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 940 0 0 {name=MN2p L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l94 lab=VDD}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 340 1260 0 0 {name=l125 lab=PGND}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1260 0 0 {name=MP1p0 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1230 0 0 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 660 1290 0 0 {name=l127 lab=MP1_s0}
-C {devices/lab_pin.sym} 620 1260 0 0 {name=l128 lab=pon_b}
+C {devices/lab_pin.sym} 620 1260 0 0 {name=l128 lab=p_on_b}
 C {devices/lab_pin.sym} 660 1260 0 0 {name=l129 lab=VDD}
 T {low trip point, waits for NG low} 680 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1260 0 0 {name=MP1p1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 980 1260 0 0 {name=l133 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1260 0 0 {name=MP1n0 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1230 0 0 {name=l134 lab=pg_close}
 C {devices/lab_pin.sym} 1300 1290 0 0 {name=l135 lab=PGND}
-C {devices/lab_pin.sym} 1260 1260 0 0 {name=l136 lab=pon_b}
+C {devices/lab_pin.sym} 1260 1260 0 0 {name=l136 lab=p_on_b}
 C {devices/lab_pin.sym} 1300 1260 0 0 {name=l137 lab=PGND}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1260 0 0 {name=MP1n1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l138 lab=pg_close}
@@ -292,9 +292,9 @@ C {devices/lab_pin.sym} 2240 -310 0 0 {name=l204 lab=PG}
 C {devices/parax_cap.sym} 2560 -300 0 0 {name=Cw8 gnd=PGND value=5f m=1}
 C {devices/lab_pin.sym} 2560 -310 0 0 {name=l205 lab=DG}
 C {devices/parax_cap.sym} 2880 -300 0 0 {name=Cw9 gnd=PGND value=2f m=1}
-C {devices/lab_pin.sym} 2880 -310 0 0 {name=l206 lab=non_b}
+C {devices/lab_pin.sym} 2880 -310 0 0 {name=l206 lab=n_on_b}
 C {devices/parax_cap.sym} 0 -400 0 0 {name=Cw10 gnd=PGND value=2f m=1}
-C {devices/lab_pin.sym} 0 -410 0 0 {name=l207 lab=pon_b}
+C {devices/lab_pin.sym} 0 -410 0 0 {name=l207 lab=p_on_b}
 C {devices/parax_cap.sym} 320 -400 0 0 {name=Cw11 gnd=PGND value=2f m=1}
 C {devices/lab_pin.sym} 320 -410 0 0 {name=l208 lab=damp_b}
 C {devices/parax_cap.sym} 640 -400 0 0 {name=Cw12 gnd=PGND value=2f m=1}

@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=LX}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l2 lab=CSN}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l3 lab=NG}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=PGND}
-T {W=3000 in 5 um fingers for 0.3 ohm, 6.9 pC} 40 230 0 0 0.2 0.2 {}
+T {W=3000 in 5 um fingers for 0.3 ohm, 7.2 pC} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=M2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l5 lab=LX}
 C {devices/lab_pin.sym} 340 330 0 0 {name=l6 lab=CS}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 980 270 0 0 {name=l12 lab=VOUT}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l13 lab=LX}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l14 lab=PG}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l15 lab=VOUT}
-T {W=5200 for 1.5 ohm at -1.2 V, 5.7 pC} 1000 230 0 0 0.2 0.2 {}
+T {W=5200 for 1.4 ohm at -1.2 V, 4.5 pC} 1000 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M4 L=0.5 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l16 lab=LX}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l17 lab=VIN}
