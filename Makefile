@@ -5,7 +5,7 @@ CONFIG := signoff/calb.toml
 CORNER ?= tt
 
 # benches with no row of their own, printed on every run
-REVIEW_BENCHES := starved zcd clc
+REVIEW_BENCHES := starved empty zcd clc
 
 .PHONY: all netlists main bench signoff review test lock clean
 .DELETE_ON_ERROR:

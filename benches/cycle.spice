@@ -1,8 +1,11 @@
 * efficiency and valley over one whole regulation cycle
 * expects a finished transient and the vector load (A)
 .control
-meas tran t_start when v(xdut.en)=0.8 rise=2
-meas tran t_end when v(xdut.en)=0.8 rise=3
+* the first burst after the bias is up lifts the output from its pre-charge; the cycle starts at the next valley
+meas tran t_bias when v(xdut.bias_ok)=0.8 rise=1
+meas tran t_full when v(xdut.en)=0.8 fall=1 td=$&t_bias
+meas tran t_start when v(xdut.en)=0.8 rise=1 td=$&t_full
+meas tran t_end when v(xdut.en)=0.8 rise=2 td=$&t_full
 
 let pload = v(vout)*load
 let pgen = -v(vin)*i(vgen)

@@ -5,7 +5,7 @@ CALB efficiency and valley at 100 mV input and 50 uA load
 .ic v(vout)=1.15 v(vesr)=0
 
 .control
-save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en
+save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en xdut.bias_ok
 tran 1u 2.8m
 let load = 50u
 .endc

@@ -5,7 +5,7 @@ CALB valley and efficiency at 30 mV input and 20 uA load
 .ic v(vout)=1.15 v(vesr)=0
 
 .control
-save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en
+save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en xdut.bias_ok
 tran 1u 14m
 let load = 20u
 .endc

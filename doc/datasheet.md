@@ -1,0 +1,38 @@
+# CALB datasheet
+
+CALB is an asynchronous PFM boost converter for SKY130 that regulates the valley of its output at 1.2 V from a thermoelectric generator. The control runs from the keep-alive rail, so the converter does not depend on its own output to start a pulse, and the low-side switch always gets the full rail as gate drive.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | Keep-alive rail, 1.62 to 1.98 V |
+| VSS | supply | Analog ground |
+| PGND | supply | Power ground of the low-side switch |
+| VIN | input | Generator side of the inductor, for the anti-ring switch |
+| LX | inout | Switch node |
+| VOUT | output | Regulated output, 1.2 V valley |
+| VREF | input | 0.6 V reference from the system |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Rail VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Generator open-circuit voltage | 0.05 | | 0.4 | V |
+| Generator source resistance | | 1 | | ohm |
+| Inductor | | 22 (0.5 ohm DCR, 2 pF) | | uH |
+| Output capacitor | | 4.7 (20 mohm ESR) | | uF |
+| Input capacitor | | 10 | | uF |
+| VREF | | 0.6 (through 10 kohm) | | V |
+
+## Operation
+
+The feedback comparator asserts EN when the divided output falls below VREF. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends when the on detector fires or when the current limit trips after its blanking time, whichever comes first. A falling EN never shortens an on phase.
+
+In the off phase the nfet opens and C_OFF charges. The inductor lifts LX, and the synchronous pfet is closed as soon as the zero-current comparator reports LX above VOUT (LXHI). The same comparator opens the pfet when LX falls back toward VOUT, which is zero current (ZC). The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor.
+
+While BIAS_OK is low the steering latch is held idle. The pfet's gate driver runs from VOUT, so the pfet stays open while the rail ramps up under a charged output. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
+
+RESULTS_SECTION
