@@ -22,32 +22,59 @@ cnon n_on 0 20f
 cpon p_on 0 20f
 cdamp damp 0 5f
 
+* step control
+* these square waves on spare nodes set a breakpoint every 2.5 ns while run_off is high or the on detector starts to fall in the on phase
+* a coarse step across the detector decision can leave the off detector latched, which ends the next off phase within a few nanoseconds
+astep run_off step step_clock
+.model step_clock square(cntl_array=[0 0.6 1.2 2.2] freq_array=[1e4 1e4 1e8 1e8] out_low=0 out_high=1 duty_cycle=0.5 rise_time=2.5n fall_time=2.5n)
+rstep step 0 1meg
+astep_on %vd(run_on xosc.don) step_on step_clock_on
+.model step_clock_on square(cntl_array=[0 0.3 0.4 2.2] freq_array=[1e4 1e4 1e8 1e8] out_low=0 out_high=1 duty_cycle=0.5 rise_time=2.5n fall_time=2.5n)
+rstep_on step_on 0 1meg
+
+* cycle counter
+* counts run_on rises after bias_ok and ends the run at the sixth, which is past the last measured cycle at every corner
+abridge [run_on bias_ok] [run_on_d bias_ok_d] to_digital
+.model to_digital adc_bridge(in_low=0.6 in_high=1.2)
+apullup one_d pullup
+.model pullup d_pullup
+areset bias_ok_d reset_d inverter
+.model inverter d_inverter
+acount0 one_d run_on_d null reset_d count0 count0_b toggle
+acount1 one_d count0_b null reset_d count1 count1_b toggle
+acount2 one_d count1_b null reset_d count2 count2_b toggle
+.model toggle d_tff
+adone [count1 count2] done_d and2
+.model and2 d_and
+adac [done_d] [done] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1)
+rdone done 0 1meg
+
 .control
 set num_threads=1
-save v(run_on) v(run_off) v(bias_ok) v(half)
-tran 0.5n 75u 0 0.5n
+save v(run_on) v(run_off) v(bias_ok) v(half) v(done)
+option method=gear
+stop when v(done) > 0.5
+tran 100n 80u
 
 let level = mean(v(half))
 
-* edges of cycles 2 to 4 after bias_ok
-* run_off can cross mid-rail a few ps before run_on does, so its search starts 50 ns early
+* cycles 2 to 4 after bias_ok
 meas tran start when v(bias_ok)=$&level rise=1
+
 meas tran on_rise2 when v(run_on)=$&level td=$&start rise=2
 meas tran on_fall2 when v(run_on)=$&level td=$&on_rise2 fall=1
-let early2 = on_fall2 - 50n
-meas tran off_rise2 when v(run_off)=$&level td=$&early2 rise=1
+meas tran off_rise2 when v(run_off)=$&level td=$&on_rise2 rise=1
 meas tran off_fall2 when v(run_off)=$&level td=$&off_rise2 fall=1
 
 meas tran on_rise3 when v(run_on)=$&level td=$&start rise=3
 meas tran on_fall3 when v(run_on)=$&level td=$&on_rise3 fall=1
-let early3 = on_fall3 - 50n
-meas tran off_rise3 when v(run_off)=$&level td=$&early3 rise=1
+meas tran off_rise3 when v(run_off)=$&level td=$&on_rise3 rise=1
 meas tran off_fall3 when v(run_off)=$&level td=$&off_rise3 fall=1
 
 meas tran on_rise4 when v(run_on)=$&level td=$&start rise=4
 meas tran on_fall4 when v(run_on)=$&level td=$&on_rise4 fall=1
-let early4 = on_fall4 - 50n
-meas tran off_rise4 when v(run_off)=$&level td=$&early4 rise=1
+meas tran off_rise4 when v(run_off)=$&level td=$&on_rise4 rise=1
 meas tran off_fall4 when v(run_off)=$&level td=$&off_rise4 fall=1
 
 let t_on = (on_fall2 - on_rise2 + on_fall3 - on_rise3 + on_fall4 - on_rise4) / 3 * 1e6
