@@ -1,7 +1,33 @@
 # Design failures
 
-Each entry names the failure as it was seen, its cause and the fix.
+Each entry names the failure as it was seen, its cause and the fix. All were seen on the schematic at tt unless a corner is named.
+
+## Current-limit comparator
+
+- **False trip after BIAS_OK.** In the converter, ILIM rose 10 to 25 ns into every on phase during the first microseconds after BIAS_OK, with less than 0.5 mV across the sense resistor, so each on phase was cut at the end of blanking. The pfet bias line of calb_clc carries about 6.5 pF of mirror gates and was charged by 100 nA, so it settled about 40 us after the rail ramp. Two start-up helpers now pull the bias line and the common-gate node close to their final values and switch themselves off, and the second stage output is held low for the first 27 to 48 ns of each on phase.
+- **Decision branch current.** The first cut drew 14 uA (tt) to 21 uA while CLC_ON was high, about 10 % of the energy of a 50 mV pulse. The tail and load currents now come from the switched mirror, for 4.4 uA in the decision branch.
+
+## Zero-current comparator
+
+- **Large early offset.** The first cut tripped 9 mV early at tt (4.5 to 11.5 mV over the corners), which opens the 1.5 ohm pfet at about 6 mA. The sink ratio was changed from 14/12 to 19/18, for 4.4 mV at tt. A smaller offset was tried and made the ss_hot delay 91 ns.
+- **False zero-current pulse.** In the converter, about 70 ns after ARM rises, ZC pulses high for 1.5 to 2 ns while LX is still 52 mV above VOUT and 33 mA flows in the pfet. The pfet opens and the body diode carries the rest of the current. The block bench held ARM high before its ramps, so it never saw the settling of the armed branch.
+
+## Steering latch
+
+- **Pfet never closed.** In the converter, LX rises within a nanosecond of the nfet opening, so LXHI is already high when ARM rises and there is no LXHI edge to set the pfet latch. The body diode carried the whole off-phase current. The pfet control now works on levels: a latch set by LXHI and reset by ZC or by the end of the off phase.
+- **Pfet held on a stale LXHI.** The pfet once closed 170 ns after a short LXHI pulse had ended and then waited for a ZC edge that never came, so it stayed on for the whole 12 us bound, the inductor current reversed to -111 mA and VOUT fell from 1.15 V to 0.95 V. ZC now opens the pfet as a level, and a ZC pulse always wins over a pending set.
+- **Latches resolved at random across long steps.** ngspice took steps of about 80 ns across the switching events, and a cross-coupled latch that was set and reset inside one step settled in either state. The pfet control was rebuilt from gates whose outputs follow levels, with two capacitor-held nodes for the one-pulse rule.
+
+## Oscillator testbench
+
+- **Runt phases from coarse steps.** A step of 2 to 50 ns across the on detector's decision left the off detector latched, which ended the next off phase within a few nanoseconds and shortened the following on phase. The oscillator testbench places breakpoints every 2.5 ns only while RUN_OFF is high and near the end of each on phase, and stops one cycle after the last measured one.
+
+## Kit and testbench set-up
+
+- **Mismatch seed ignored.** The corner headers used while designing set `.option seed=1`, and a later seed option had no effect. The seed must come before the header.
+- **Model bin failure.** pfet_01v8 and pfet_01v8_hvt at W=0.42 L=20 stop with a BSIM4 parameter error (Pclm not positive) at ss and 105 C. The bias and timer stacks use L=19 or W=0.55.
 
 ## Bench measures
 
-- The first idle and starved testbenches printed no edge count. In an ngspice control block `>` redirects output, so `let high = v(ng) > 0.9` wrote a file instead of comparing. The comparisons now use `gt`.
+- **Edge counts missing.** The first idle and starved testbenches printed no edge count. In an ngspice control block `>` redirects output, so `let high = v(ng) > 0.9` wrote a file instead of comparing. The comparisons now use `gt`.
+- **Regulation cycle taken during start-up.** EN toggles while the rail ramps, so the second rising edge of EN fell inside the rail ramp. The cycle is now taken after BIAS_OK, from the first valley after the first burst.
