@@ -4,7 +4,7 @@ calb_clc current-limit comparator block bench
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
 csup vdd 0 100n
-ibias vdd ib 100n
+ibias vdd ib pwl(0 0 12u 0 14u 100n)
 
 * sense resistor at the kelvin point, pgnd metal below it
 rpgnd csn 0 0.03
@@ -12,7 +12,7 @@ vsense css csn pwl(0 0 60.1u 0 160.1u 20m 161u 20m 162u 0 170.1u 0 184.386u 20m 
 rsense css cs 180
 
 * enable from the steering latch
-von ons 0 pwl(0 0 60u 0 60.002u {vdd} 161u {vdd} 161.002u 0 170u 0 170.002u {vdd} 185u {vdd} 185.002u 0 190u 0 190.002u {vdd})
+von ons 0 pwl(0 0 16u 0 16.002u {vdd} 17u {vdd} 17.002u 0 60u 0 60.002u {vdd} 161u {vdd} 161.002u 0 170u 0 170.002u {vdd} 185u {vdd} 185.002u 0 190u 0 190.002u {vdd})
 ron ons clc_on 1k
 con clc_on 0 5f
 
@@ -24,15 +24,12 @@ set num_threads=1
 tran 2n 196u
 let vs = v(cs) - v(csn)
 
-* failed measures keep these values
-let ref = -1
-let trip = -1
-let tslow = -1
-let tfast = -1
-let xslow = -1
-let xfast = -1
-let refcsref = -1
-let refcsn = 0
+* first on phase after the bias arrives
+meas tran first_ilim max v(ilim) from=16u to=17u
+
+* supply current, bias included
+meas tran i_idle avg i(vsup) from=40u to=59u
+meas tran i_on avg i(vsup) from=70u to=100u
 
 * very slow ramp sets the reference trip
 meas tran ref find vs when v(ilim)={vdd/2} rise=1 td=60.05u
@@ -43,25 +40,23 @@ meas tran refcsn find v(csn) at=100u
 meas tran trip find vs when v(ilim)={vdd/2} rise=1 td=170.05u
 meas tran tslow when v(ilim)={vdd/2} rise=1 td=170.05u
 meas tran tfast when v(ilim)={vdd/2} rise=1 td=190.05u
-if ref > 0
-  meas tran xslow when vs=$&ref rise=1 td=170.05u
-  meas tran xfast when vs=$&ref rise=1 td=190.05u
-end
+meas tran xslow when vs=$&ref rise=1 td=170.05u
+meas tran xfast when vs=$&ref rise=1 td=190.05u
 
-let delay_slow = 1e6
-let delay_fast = 1e6
-if xslow > 0 & tslow > 0
-  let delay_slow = (tslow - xslow)*1e9
-end
-if xfast > 0 & tfast > 0
-  let delay_fast = (tfast - xfast)*1e9
-end
+* a failed measure leaves its figure empty
+let delay_slow = (tslow - xslow)*1e9
+let delay_fast = (tfast - xfast)*1e9
 let trip_mv = trip*1e3
+let idle_ua = -i_idle*1e6
+let on_ua = -i_on*1e6
 let csref_mv = (refcsref - refcsn)*1e3
 
 echo "trip = $&trip_mv"
 echo "delay_slow = $&delay_slow"
 echo "delay_fast = $&delay_fast"
 echo "csref = $&csref_mv"
+echo "first_ilim = $&first_ilim"
+echo "idle_ua = $&idle_ua"
+echo "on_ua = $&on_ua"
 .endc
 .end

@@ -29,15 +29,6 @@ set num_threads=1
 tran 1n 75u
 let dlx = v(lx) - v(vout)
 
-* failed measures keep these values
-let tup = -1
-let thi = -1
-let x40 = -1
-let z40 = -1
-let x80 = -1
-let z80 = -1
-let offs = 1
-
 * fast rising edge
 meas tran tup when dlx=0 rise=1 td=20.5u
 meas tran thi when v(lxhi)={vdd/2} rise=1 td=20.5u
@@ -48,26 +39,23 @@ meas tran z40 when v(zc)={vdd/2} rise=1 td=23u
 meas tran x80 when dlx=0 fall=1 td=33u
 meas tran z80 when v(zc)={vdd/2} rise=1 td=33u
 
+* zc and lxhi never high together
+let both = (v(zc) + v(lxhi) - abs(v(zc) - v(lxhi)))/2
+meas tran overlap max both from=20u to=75u
+
 * slow ramp at 1 mV/us
 meas tran offs find dlx when v(zc)={vdd/2} rise=1 td=42u
 
-let lxhi_delay = 1e6
-let delay_40 = 1e6
-let delay_80 = 1e6
-if tup > 0 & thi > 0
-  let lxhi_delay = (thi - tup)*1e9
-end
-if x40 > 0 & z40 > 0
-  let delay_40 = (z40 - x40)*1e9
-end
-if x80 > 0 & z80 > 0
-  let delay_80 = (z80 - x80)*1e9
-end
+* a failed measure leaves its figure empty
+let lxhi_delay = (thi - tup)*1e9
+let delay_40 = (z40 - x40)*1e9
+let delay_80 = (z80 - x80)*1e9
 let offset = offs*1e3
 
 echo "delay_40 = $&delay_40"
 echo "delay_80 = $&delay_80"
 echo "offset = $&offset"
 echo "lxhi_delay = $&lxhi_delay"
+echo "overlap = $&overlap"
 .endc
 .end
