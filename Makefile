@@ -32,8 +32,10 @@ main: netlists
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-review: netlists
-	@for bench in $(REVIEW_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+review: $(REVIEW_BENCHES:%=review-%)
+
+review-%: netlists
+	signoff sim $(CONFIG) $* --corner tt
 
 signoff: netlists
 	signoff run $(CONFIG)
@@ -41,7 +43,9 @@ signoff: netlists
 lock:
 	signoff lock
 
-test: netlists review signoff
+# the review benches run beside the sign-off, which takes the rest of the cores
+test: netlists
+	$(MAKE) -j 5 review signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 

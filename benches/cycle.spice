@@ -1,11 +1,15 @@
 * efficiency and valley over one whole regulation cycle
 * expects a finished transient and the vector load (A)
 .control
-* the first burst after the bias is up lifts the output from its pre-charge; the cycle starts at the next valley
+* the first burst after the bias is up lifts the output from its pre-charge
+* en can chatter for a few microseconds at either threshold, so the cycle starts at the first valley
+* 50 us after that burst, and ends at the first valley 0.7 idle times after its start
 meas tran t_bias when v(xdut.bias_ok)=0.8 rise=1
 meas tran t_full when v(xdut.en)=0.8 fall=1 td=$&t_bias
-meas tran t_start when v(xdut.en)=0.8 rise=1 td=$&t_full
-meas tran t_end when v(xdut.en)=0.8 rise=2 td=$&t_full
+let t_quiet = t_full + 50u
+meas tran t_start when v(xdut.en)=0.8 rise=1 td=$&t_quiet
+let t_later = t_start + 0.7*(t_start - t_full)
+meas tran t_end when v(xdut.en)=0.8 rise=1 td=$&t_later
 
 let pload = v(vout)*load
 let pgen = -v(vin)*i(vgen)

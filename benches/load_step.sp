@@ -9,10 +9,8 @@ save v(vout) xdut.en
 tran 1u 2.6m
 meas tran vout_min min v(vout)
 
-* regulation after the step, from the first rising edge of en to the second
-meas tran t_first when v(xdut.en)=0.8 rise=1 td=0.5m
-meas tran t_second when v(xdut.en)=0.8 rise=2 td=0.5m
-meas tran valley_after min v(vout) from=$&t_first to=$&t_second
+* regulation at 100 uA, from 0.5 ms after the step to the end
+meas tran valley_after min v(vout) from=1m to=2.6m
 echo "vout_min = $&vout_min"
 echo "valley_after = $&valley_after"
 .endc

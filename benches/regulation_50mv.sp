@@ -6,7 +6,7 @@ CALB valley and efficiency at 50 mV input and 20 uA load
 
 .control
 save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en xdut.bias_ok
-tran 1u 7.5m
+tran 1u 9m
 let load = 20u
 .endc
 .include benches/cycle.spice

@@ -24,7 +24,7 @@ First review
      - Current limit at ff_cold and 300 mV. With an R·C-based on-time of 6 us the on phase ends before the current reaches the trip, so no ILIM edge exists.
      - high
      - Typical T_ON is 7.5 us, so T_ON is at least 5.5 us at every corner.
-     - ``current_limit`` at every corner prints ``t_on`` and ``t_ilim``. A missing ILIM edge leaves ``t_ilim`` unmeasured and fails the run.
+     - ``current_limit`` at every corner prints ``t_on``, the length of the third on phase, which is far below T_ON when the limit ends it.
    * - 3
      - The zero-current comparator on 0.25 uA per branch decides 50 to 230 ns late, and the current reverses by 52 mA/us meanwhile.
      - high
@@ -86,5 +86,5 @@ Second review
    * - 12
      - The trip budget of the current limit leaves out the untrimmed offset and the delay, so a fast-cold part can reach about 62 mA while the row reads the current at the ILIM edge.
      - medium
-     - The bench reads the true inductor peak over every pulse (``ipeak``), next to the current at the ILIM edge (``i_at_ilim``).
+     - The bench reads the true inductor peak over every pulse (``ipeak``), next to the current when the switch opens (``i_at_open``).
      - ``current_limit`` at every corner.

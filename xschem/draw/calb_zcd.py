@@ -18,6 +18,8 @@ sheet.nmos('M9', 'NB', 'NB', 'VSS', 'VSS', 1, 2, mult=2, note='unit sink, 0.5 uA
 sheet.nmos('M10', 'PG', 'NB', 'VSS', 'VSS', 1, 2, mult=18, note='18 units, L=2 for gain')
 sheet.nmos('M11', 'DN', 'NB', 'VSS', 'VSS', 1, 2, mult=19, note='19 units against 18 set a 4 mV early offset')
 sheet.cap('C1', 'PG', 'VOUT', 30, 30, note='holds PG on fast LX edges')
+sheet.cap('C2', 'PG', 'ARMB', 20, 20, note='0.8 pF pulls PG to its armed level as LX jumps')
+sheet.cap('C3', 'NB', 'ARMD', 8, 8, note='0.13 pF steps NB to just under its armed level')
 sheet.nmos('M12', 'DN', 'ARMB', 'VSS', 'VSS', 0.42, 0.5, note='holds D low when disarmed')
 
 # vout good and lx low detectors
@@ -29,8 +31,11 @@ sheet.nmos('M17', 'LN', 'LX', 'VSS', 'VSS', 2, 1, note='trips near 0.3 V')
 sheet.pmos('M18', 'LN', 'PBZ', 'VDD', 'VDD', 1, 4, note='25 nA pull-up')
 
 # inverters
-sheet.nmos('M19', 'ARMB', 'ARM', 'VSS', 'VSS', 0.42, 0.15, note='logic at minimum size')
-sheet.pmos('M20', 'ARMB', 'ARM', 'VDD', 'VDD', 1, 0.15)
+sheet.nmos('M19', 'ARMB', 'ARM', 'VSS', 'VSS', 2, 0.15, note='W=2 drives C2')
+sheet.pmos('M20', 'ARMB', 'ARM', 'VDD', 'VDD', 4, 0.15)
+sheet.nmos('M59', 'ARMD', 'ARMB', 'VSS', 'VSS', 1, 0.15, note='drives C3')
+sheet.pmos('M60', 'ARMD', 'ARMB', 'VDD', 'VDD', 2, 0.15)
+sheet.nmos('M61', 'NB', 'ARMB', 'VSS', 'VSS', 0.42, 0.5, note='empties NB when disarmed so the C3 step lands the same')
 sheet.nmos('M21', 'DB', 'DN', 'VSS', 'VSS', 0.84, 0.15, note='D buffer')
 sheet.pmos('M22', 'DB', 'DN', 'VDD', 'VDD', 1, 0.15)
 sheet.nmos('M23', 'DD', 'DB', 'VSS', 'VSS', 0.42, 0.15)
@@ -77,7 +82,7 @@ sheet.pmos('M52', 'ZC', 'Y', 'N7', 'VDD', 4, 0.15)
 # wire loads
 loads = [('IB', '5f'), ('PBZ', '5f'), ('PG', '5f'), ('DN', '3f'), ('NB', '5f'), ('VG', '2f'),
          ('VM1', '2f'), ('VOKB', '2f'), ('LN', '2f'), ('LX', '10f'), ('VOUT', '10f'), ('ARM', '3f'),
-         ('ARMB', '5f'), ('DB', '3f'), ('DD', '3f'), ('VOK', '3f'), ('VOKN', '3f'), ('LNB', '2f'),
+         ('ARMB', '5f'), ('ARMD', '3f'), ('DB', '3f'), ('DD', '3f'), ('VOK', '3f'), ('VOKN', '3f'), ('LNB', '2f'),
          ('LXLOW', '3f'), ('N1', '1f'), ('N2', '1f'), ('LXHIB', '2f'), ('LXHI', '3f'), ('Y', '2f'),
          ('N3', '1f'), ('N4', '1f'), ('N5', '1f'), ('N6', '1f'), ('N7', '1f'), ('N8', '1f'), ('ZCB', '2f'), ('ZC', '3f')]
 for net, value in loads:
