@@ -28,9 +28,9 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | Command | What it does |
 |---|---|
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. |
-| `bash .ci/run` | Installs the packages, netlists every cell, runs the review benches, then `signoff run` over every row, corner and mismatch sample, and prints the open items. This is the test command. |
+| `make test` | Netlists every cell, runs the review benches at tt beside `signoff run` over every row, corner and mismatch sample, and prints the open items. This is the test command. |
 
-One bench at one corner runs with `make bench BENCH=idle CORNER=tt`.
+`bash .ci/run` installs the Debian packages that the project uses, makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`. The schematics are written by the scripts in `xschem/draw`, and `make schematics` rewrites them; edit the scripts, not the schematics.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification at every corner and over mismatch, and its last line gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 

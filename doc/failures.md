@@ -10,13 +10,15 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 ## Zero-current comparator
 
 - **Large early offset.** The first cut tripped 9 mV early at tt (4.5 to 11.5 mV over the corners), which opens the 1.5 ohm pfet at about 6 mA. The sink ratio was changed from 14/12 to 19/18, for 4.4 mV at tt. A smaller offset was tried and made the ss_hot delay 91 ns.
-- **False zero-current pulse.** In the converter, about 70 ns after ARM rises, ZC pulses high for 1.5 to 2 ns while LX is still 52 mV above VOUT and 33 mA flows in the pfet. The pfet opens and the body diode carries the rest of the current. The block bench held ARM high before its ramps, so it never saw the settling of the armed branch.
+- **False zero-current pulse.** In the converter, about 70 ns after ARM rises, ZC pulses high for 1.5 to 2 ns while LX is still 52 mV above VOUT and 33 mA flows in the pfet. The pfet opens, the body diode carries the rest of the current, and the off phase can end with current still flowing, so the next on phase starts with LX high and the current limit trips falsely at the end of blanking. The armed branch settles slowly: its sink bias is charged by 1 uA through 0.7 pF of mirror gates, and the common-gate node is kicked up by the LX edge. Meanwhile the D side is pulled low before the reference side has settled. Two capacitors driven from ARM now step the sink bias and the common-gate node to their armed levels, and the sink bias is emptied while disarmed so that each step starts from the same level. The block testbench repeats the converter's sequence and prints `false_zc`.
 
 ## Steering latch
 
 - **Pfet never closed.** In the converter, LX rises within a nanosecond of the nfet opening, so LXHI is already high when ARM rises and there is no LXHI edge to set the pfet latch. The body diode carried the whole off-phase current. The pfet control now works on levels: a latch set by LXHI and reset by ZC or by the end of the off phase.
 - **Pfet held on a stale LXHI.** The pfet once closed 170 ns after a short LXHI pulse had ended and then waited for a ZC edge that never came, so it stayed on for the whole 12 us bound, the inductor current reversed to -111 mA and VOUT fell from 1.15 V to 0.95 V. ZC now opens the pfet as a level, and a ZC pulse always wins over a pending set.
 - **Latches resolved at random across long steps.** ngspice took steps of about 80 ns across the switching events, and a cross-coupled latch that was set and reset inside one step settled in either state. The pfet control was rebuilt from gates whose outputs follow levels, with two capacitor-held nodes for the one-pulse rule.
+
+- **A glitch filter on ZC broke the current limit.** A 12 ns filter on ZC in the steering latch hid the false pulse at tt, but the current limit stopped acting at ss_hot (95 mA) and ff_cold (70 mA), and the efficiency at 100 mV fell from 49.8 to 45.5 %. The filter was removed, and the fix was made in the zero-current comparator instead.
 
 ## Oscillator testbench
 
