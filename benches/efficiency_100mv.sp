@@ -6,7 +6,7 @@ CALB efficiency and valley at 100 mV input and 50 uA load
 
 .control
 save v(vout) v(vesr) v(vdd) v(vin) i(vrail) i(vgen) xdut.en xdut.bias_ok
-tran 1u 2.8m
+tran 1u 5.5m
 let load = 50u
 .endc
 .include benches/cycle.spice

@@ -17,7 +17,7 @@ inv(sheet, 'MB2', 'off_end', 'off_end_b', vdd, gnd)
 
 # phase latch
 nor(sheet, 'MC1', 'go_b', ['active_b', 'off_end'], vdd, gnd)
-nor(sheet, 'MC2', 'phase_set', ['en_b', 'bias_ok_b', 'go_b'], vdd, gnd, note='EN only starts a phase')
+nor(sheet, 'MC2', 'phase_set', ['en_b', 'bias_ok_b', 'go_b', 'phase_reset'], vdd, gnd, note='EN only starts a phase, and a pending reset wins')
 nand(sheet, 'MC3', 'limit_b', ['ILIM', 'blank_done'], vdd, gnd)
 nand(sheet, 'MC4', 'phase_reset', ['done_on_b', 'limit_b', 'BIAS_OK'], vdd, gnd)
 nor(sheet, 'MC5', 'phase', ['phase_reset', 'phase_b'], vdd, gnd, note='on phase latch')
