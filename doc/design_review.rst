@@ -88,3 +88,23 @@ Second review
      - medium
      - The bench reads the true inductor peak over every pulse (``ipeak``), next to the current when the switch opens (``i_at_open``).
      - ``current_limit`` at every corner.
+
+Status of the second review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - No.
+     - Status
+     - Notes
+   * - 10
+     - fixed
+     - calb_zcd holds LXHI low while a rail-powered detector finds VOUT below the comparator's headroom, and then takes ZC from a rail-powered LX-low detector. The ``empty`` bench starts from VOUT = 0 V at 50 and 400 mV and prints the peak inductor current over the first 200 us, which stays bounded by the current limit. The whole charge to 1.2 V is left to the model's start-up bench, which is not built yet.
+   * - 11
+     - fixed
+     - The PG chain of calb_driver and its n-wells run from VOUT, with no cross-coupled pair.
+   * - 12
+     - open, listed
+     - The bench reads the true inductor peak. Mismatch samples of the current limit at ff_cold and ss_hot are not run yet, and stand in ``signoff/pending``.

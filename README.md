@@ -19,7 +19,50 @@ The controller is built around a ratioed oscillator. Two symmetric half-circuits
  calb_bias -------- bias currents to every block, BIAS_OK to calb_steer
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), in the `signoff run` of commit 12f1b01 made by `.ci/run` on a clean clone on 2026-12-20. Nothing is extracted yet, and the real-number model does not exist yet. Open items are in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| valley_50mv (V) | 1.152 to 1.248 | 1.1995 | 1.2002 | 1.1994 | FF_COLD_R50 | no cycle in 9 ms | unmet at ff_hot |
+| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1973 to 1.2031 | | | | | met |
+| load_step_min (V) | at least 1.1 | 1.1500 | 1.1500 | 1.1500 | FF_COLD_LSMIN | 1.1498 | LS_STATUS |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1991 | 1.1998 | 1.1990 | FF_COLD_LSVAL | 1.1986 | LS_STATUS |
+| efficiency_100mv (%) | at least 50 | 44.1 | | | | | unmet |
+| main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1993 | | | | | met |
+| idle_current (uA) | at most 3 | 1.585 | | | | | met |
+| current_limit, true peak (mA) | 25 to 60 | 39.6 | 29.1 | 35.5 | 47.0 | 43.6 | met |
+| bias_startup (us) | at most 100 | 17.1 | 26.1 | 15.2 | 26.5 | 11.8 | met |
+| osc_ratio | at least 45 | 56.4 | 57.6 | 55.5 | 56.9 | 53.9 | met |
+| osc_ratio_mismatch, 20 samples at tt | at least 45 | 51.6 to 63.6 | | | | | met |
+| osc_ratio_spread_pct | at most 20 | -4.4 to +2.1 | | | | | met |
+| efficiency_50mv (%), stretch | at least 55 | 61.9 | | | | | met |
+| valley_30mv (V), stretch | 1.152 to 1.248 | R30 | | | | | printed |
+| model_agreement | at most 3 points | | | | | | not built |
+
+The review benches print, at tt in the same run: `starved` 19 on phases in 150 us at 5 mV with a reverse peak of 2.1 mA; `empty` from VOUT = 0 V a peak inductor current of 15.0 mA at 50 mV and 38.5 mA at 400 mV over the first 200 us; `zcd` a delay of -82.7 ns on the 40 mV/us ramp and -30.8 ns on the 80 mV/us ramp (negative is early), an early offset of 4.1 mV and a false ZC of 0.011 V after ARM; `clc` a trip of 9.9 mV against a CSREF of 10.2 mV and 4.8 uA from the rail while enabled. `current_limit` prints a peak V(LX) of 1.46 to 2.26 V over the corners (2.26 V at ff_cold).
+
+## Simulation time
+
+Each bench is one ngspice run on one thread, with KLU. The times below are the wall times of the tt runs in the CI run above, with eight or more runs sharing eight cores, so they bound the CPU time from above.
+
+| Bench | Simulated | Time (s) |
+|---|---|---|
+| regulation_50mv | 9 ms | 732 |
+| efficiency_100mv | 5.5 ms | 381 |
+| load_step | 2.6 ms | 255 |
+| empty | 2 x 200 us | 250 |
+| zcd | 83 us | 109 |
+| bias_startup | 150 us | 98 |
+| starved | 150 us | 88 |
+| clc | 196 us | 86 |
+| current_limit | 80 us | 58 |
+| oscillator | to the sixth on phase | 37 |
+| idle | 300 us | 12 |
+| regulation_30mv | 14 ms | R30TIME |
+
+The first whole-converter run (40 us of the current_limit bench at tt, first cut of the cells) took 21 ms per time point with ngspice's default solver and 12 ms with KLU, which is why every bench runs with KLU.
 
 ## Use
 

@@ -35,4 +35,26 @@ In the off phase the nfet opens and C_OFF charges. The inductor lifts LX, and th
 
 While BIAS_OK is low the steering latch is held idle. The pfet's gate driver runs from VOUT, so the pfet stays open while the rail ramps up under a charged output. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
-RESULTS_SECTION
+## Electrical characteristics
+
+All figures come from the schematic, in the `signoff run` of the design at commit 12f1b01, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). None comes from the model or from an extracted layout yet. The README gives each figure per corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output valley | 50 mV, 20 uA, tt ss_cold ss_hot | 1.1994 | 1.1995 | 1.2002 | V | schematic |
+| Output valley | 50 mV, 20 uA, ff_hot | | no regulation cycle in 9 ms | | | schematic |
+| Output valley | 100 mV, 50 uA, tt | | 1.1993 | | V | schematic |
+| Lowest output, 5 to 100 uA step | 100 mV | 1.1498 | | | V | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 44.1 | | % | schematic |
+| Efficiency | 50 mV, 20 uA, tt | | 61.9 | | % | schematic |
+| Rail idle current | 1.8 V, 27 C, no switching | | 1.585 | | uA | schematic |
+| Peak inductor current at the limit | 300 mV | 29.1 | 39.6 | 47.0 | mA | schematic |
+| Bias start-up, from the rail ramp | | 11.8 | 17.1 | 26.5 | us | schematic |
+| T_ON/T_OFF | corners | 53.9 | 56.4 | 57.6 | | schematic |
+| T_ON/T_OFF | 20 mismatch samples, tt | 51.6 | | 63.6 | | schematic |
+| T_ON | tt | | 7.9 | | us | schematic |
+| T_OFF | tt | | 140.1 | | ns | schematic |
+| Zero-current comparator early offset | tt | | 4.1 | | mV | schematic |
+| Current-limit threshold across the sense resistor | tt | | 9.9 | | mV | schematic |
+
+The area is not reported yet, because no block is drawn.
