@@ -25,10 +25,10 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| valley_50mv (V) | 1.152 to 1.248 | 1.1995 | 1.2002 | 1.1994 | FF_COLD_R50 | no cycle in 9 ms | unmet at ff_hot |
+| valley_50mv (V) | 1.152 to 1.248 | 1.1995 | 1.2002 | 1.1994 | over the 40 min limit | no cycle in 9 ms | unmet at ff_cold and ff_hot |
 | valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1973 to 1.2031 | | | | | met |
-| load_step_min (V) | at least 1.1 | 1.1500 | 1.1500 | 1.1500 | FF_COLD_LSMIN | 1.1498 | LS_STATUS |
-| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1991 | 1.1998 | 1.1990 | FF_COLD_LSVAL | 1.1986 | LS_STATUS |
+| load_step_min (V) | at least 1.1 | 1.1500 | 1.1500 | 1.1500 | over the 30 min limit | 1.1498 | unmet at ff_cold |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1991 | 1.1998 | 1.1990 | over the 30 min limit | 1.1986 | unmet at ff_cold |
 | efficiency_100mv (%) | at least 50 | 44.1 | | | | | unmet |
 | main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1993 | | | | | met |
 | idle_current (uA) | at most 3 | 1.585 | | | | | met |

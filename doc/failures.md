@@ -33,3 +33,9 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 - **Edge counts missing.** The first idle and starved testbenches printed no edge count. In an ngspice control block `>` redirects output, so `let high = v(ng) > 0.9` wrote a file instead of comparing. The comparisons now use `gt`.
 - **Regulation cycle taken during start-up.** EN toggles while the rail ramps, so the second rising edge of EN fell inside the rail ramp. The cycle is now taken after BIAS_OK, from the first valley after the first burst.
+
+## Converter at the corners
+
+- **Deadlock of the steering latch.** At 100 mV and tt the converter stopped switching after about 300 us with the nfet held on and 54 mA in the inductor. The phase latch had its set input (EN with the converter believed idle) and its reset input (DONE_ON) asserted together, so both outputs sat low and neither won. The set input now includes the reset condition, so a pending reset always wins.
+- **Slow runs at ff_cold.** The regulation_50mv and load_step runs at ff_cold pass their time limits (40 and 30 minutes), while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
+- **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
