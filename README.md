@@ -70,7 +70,7 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 
 | Command | What it does |
 |---|---|
-| `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. |
+| `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed, as efficiency_100mv is now. |
 | `make test` | Netlists every cell, runs the review benches at tt beside `signoff run` over every row, corner and mismatch sample, and prints the open items. This is the test command. |
 
 `bash .ci/run` installs the Debian packages that the project uses, makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`. The schematics are written by the scripts in `xschem/draw`, and `make schematics` rewrites them; edit the scripts, not the schematics.
