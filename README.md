@@ -27,8 +27,8 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 |---|---|---|---|---|---|---|---|
 | valley_50mv (V) | 1.152 to 1.248 | 1.1995 | 1.2002 | 1.1994 | over the 40 min limit | no cycle in 9 ms | unmet at ff_cold and ff_hot |
 | valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1973 to 1.2031 | | | | | met |
-| load_step_min (V) | at least 1.1 | 1.1500 | 1.1500 | 1.1500 | over the 30 min limit | 1.1498 | unmet at ff_cold |
-| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1991 | 1.1998 | 1.1990 | over the 30 min limit | 1.1986 | unmet at ff_cold |
+| load_step_min (V) | at least 1.1 | 1.1500 | 1.1500 | 1.1500 | 1.1499 | 1.1497 | met |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1991 | 1.1998 | 1.1990 | 1.1992 | 1.1986 | met |
 | efficiency_100mv (%) | at least 50 | 44.1 | | | | | unmet |
 | main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1993 | | | | | met |
 | idle_current (uA) | at most 3 | 1.585 | | | | | met |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | osc_ratio_mismatch, 20 samples at tt | at least 45 | 51.6 to 63.6 | | | | | met |
 | osc_ratio_spread_pct | at most 20 | -4.4 to +2.1 | | | | | met |
 | efficiency_50mv (%), stretch | at least 55 | 61.9 | | | | | met |
-| valley_30mv (V), stretch | 1.152 to 1.248 | R30 | | | | | printed |
+| valley_30mv (V), stretch | 1.152 to 1.248 | no regulation cycle in 14 ms | | | | | unmet, printed |
 | model_agreement | at most 3 points | | | | | | not built |
 
 The review benches print, at tt in the same run: `starved` 19 on phases in 150 us at 5 mV with a reverse peak of 2.1 mA; `empty` from VOUT = 0 V a peak inductor current of 15.0 mA at 50 mV and 38.5 mA at 400 mV over the first 200 us; `zcd` a delay of -82.7 ns on the 40 mV/us ramp and -30.8 ns on the 80 mV/us ramp (negative is early), an early offset of 4.1 mV and a false ZC of 0.011 V after ARM; `clc` a trip of 9.9 mV against a CSREF of 10.2 mV and 4.8 uA from the rail while enabled. `current_limit` prints a peak V(LX) of 1.46 to 2.26 V over the corners (2.26 V at ff_cold).
@@ -49,9 +49,9 @@ Each bench is one ngspice run on one thread, with KLU. The times below are the w
 
 | Bench | Simulated | Time (s) |
 |---|---|---|
-| regulation_50mv | 9 ms | 732 |
+| regulation_50mv | 9 ms | 732 (over the 2400 s limit at ff_cold) |
 | efficiency_100mv | 5.5 ms | 381 |
-| load_step | 2.6 ms | 255 |
+| load_step | 2.6 ms | 255 (about 1800 at ff_cold) |
 | empty | 2 x 200 us | 250 |
 | zcd | 83 us | 109 |
 | bias_startup | 150 us | 98 |
@@ -60,7 +60,7 @@ Each bench is one ngspice run on one thread, with KLU. The times below are the w
 | current_limit | 80 us | 58 |
 | oscillator | to the sixth on phase | 37 |
 | idle | 300 us | 12 |
-| regulation_30mv | 14 ms | R30TIME |
+| regulation_30mv | 14 ms | 1236 |
 
 The first whole-converter run (40 us of the current_limit bench at tt, first cut of the cells) took 21 ms per time point with ngspice's default solver and 12 ms with KLU, which is why every bench runs with KLU.
 

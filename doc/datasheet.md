@@ -45,7 +45,7 @@ All figures come from the schematic, in the `signoff run` of the design at commi
 | Output valley | 50 mV, 20 uA, ff_hot | | no regulation cycle in 9 ms | | | schematic |
 | Output valley | 50 mV, 20 uA, ff_cold | | run not finished in 40 min | | | schematic |
 | Output valley | 100 mV, 50 uA, tt | | 1.1993 | | V | schematic |
-| Lowest output, 5 to 100 uA step | 100 mV, all corners but ff_cold | 1.1498 | | | V | schematic |
+| Lowest output, 5 to 100 uA step | 100 mV | 1.1497 | | | V | schematic |
 | Efficiency | 100 mV, 50 uA, tt | | 44.1 | | % | schematic |
 | Efficiency | 50 mV, 20 uA, tt | | 61.9 | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.585 | | uA | schematic |

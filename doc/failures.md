@@ -37,5 +37,6 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 ## Converter at the corners
 
 - **Deadlock of the steering latch.** At 100 mV and tt the converter stopped switching after about 300 us with the nfet held on and 54 mA in the inductor. The phase latch had its set input (EN with the converter believed idle) and its reset input (DONE_ON) asserted together, so both outputs sat low and neither won. The set input now includes the reset condition, so a pending reset always wins.
-- **Slow runs at ff_cold.** The regulation_50mv and load_step runs at ff_cold pass their time limits (40 and 30 minutes), while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
+- **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
+- **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
 - **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
