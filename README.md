@@ -35,7 +35,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | current_limit, true peak (mA) | 25 to 60 | 39.6 | 29.1 | 35.5 | 47.0 | 43.6 | met |
 | bias_startup (us) | at most 100 | 17.1 | 26.1 | 15.2 | 26.5 | 11.8 | met |
 | osc_ratio | at least 45 | 56.4 | 57.6 | 55.5 | 56.9 | 53.9 | met |
-| osc_ratio_mismatch, 20 samples at tt | at least 45 | 51.6 to 63.6 | | | | | met |
+| osc_ratio_mismatch, 20 samples at tt | at least 45 | 51.5 to 63.5 | | | | | met |
 | osc_ratio_spread_pct | at most 20 | -4.4 to +2.1 | | | | | met |
 | efficiency_50mv (%), stretch | at least 55 | 61.9 | | | | | met |
 | valley_30mv (V), stretch | 1.152 to 1.248 | no regulation cycle in 14 ms | | | | | unmet, printed |

@@ -52,7 +52,7 @@ All figures come from the schematic, in the `signoff run` of the design at commi
 | Peak inductor current at the limit | 300 mV | 29.1 | 39.6 | 47.0 | mA | schematic |
 | Bias start-up, from the rail ramp | | 11.8 | 17.1 | 26.5 | us | schematic |
 | T_ON/T_OFF | corners | 53.9 | 56.4 | 57.6 | | schematic |
-| T_ON/T_OFF | 20 mismatch samples, tt | 51.6 | | 63.6 | | schematic |
+| T_ON/T_OFF | 20 mismatch samples, tt | 51.5 | | 63.5 | | schematic |
 | T_ON | tt | | 7.9 | | us | schematic |
 | T_OFF | tt | | 140.1 | | ns | schematic |
 | Zero-current comparator early offset | tt | | 4.1 | | mV | schematic |
