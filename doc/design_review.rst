@@ -24,7 +24,7 @@ First review
      - Current limit at ff_cold and 300 mV. With an R·C-based on-time of 6 us the on phase ends before the current reaches the trip, so no ILIM edge exists.
      - high
      - Typical T_ON is 7.5 us, so T_ON is at least 5.5 us at every corner.
-     - ``current_limit`` at every corner prints ``t_on``, the length of the third on phase, which is far below T_ON when the limit ends it.
+     - ``current_limit`` at every corner prints ``t_on``, the length of the third on phase, which is far below T_ON when the limit ends it. That figure came out negative at tt and ff_hot in the last run, a fault of its measure that stands in ``signoff/pending``; ``ipeak`` is unaffected.
    * - 3
      - The zero-current comparator on 0.25 uA per branch decides 50 to 230 ns late, and the current reverses by 52 mA/us meanwhile.
      - high
