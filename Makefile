@@ -7,7 +7,7 @@ CORNER ?= tt
 # benches with no row of their own, printed on every run
 REVIEW_BENCHES := starved empty zcd clc
 
-.PHONY: all netlists schematics main bench signoff review test lock clean
+.PHONY: all netlists main bench signoff review unit test lock clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -19,10 +19,6 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build "$(HOME)/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build $*.sch > ../build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/$*.xschem.log; exit 1; }
-
-# every schematic with a script in xschem/draw is rewritten by it
-schematics:
-	@for script in $(wildcard xschem/draw/calb_*.py); do python3 -B $$script || exit 1; done
 
 # the converter at 100 mV and 50 uA, printing valley and efficiency
 main: netlists
@@ -43,8 +39,12 @@ signoff: netlists
 lock:
 	signoff lock
 
+# measurement code of the benches
+unit:
+	python3 -B -m unittest discover -s tests
+
 # the review benches run beside the sign-off, which takes the rest of the cores
-test: netlists
+test: netlists unit
 	$(MAKE) -j 5 review signoff
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending

@@ -1,9 +1,6 @@
 * board around calb_boost: rail, generator, inductor, capacitors, reference
 
-* keep-alive rail through 1 ohm, ramped from 0 V
-vrail rail 0 pwl(0 0 10u {vdd})
-rrail rail vdd 1
-crail vdd 0 100n
+.include benches/rail.spice
 
 * generator of open-circuit voltage vin behind 1 ohm
 vgen gen 0 {vin}
@@ -15,10 +12,11 @@ l1 vin lxl 22u
 rdcr lxl lx 0.5
 cwind vin lx 2p
 
-* output capacitor and load
+* output capacitor and load, the load through an ammeter
 cout vout vesr 4.7u
 resr vesr 0 20m
-iload vout 0 pwl(0 {iload} {tstep} {iload} {tstep + 1u} {istep})
+vload vout load 0
+iload load 0 pwl(0 {iload} {tstep} {iload} {tstep + 1u} {istep})
 
 * bench reference through 10 kohm
 vref refs 0 0.6
