@@ -179,7 +179,17 @@ def regulation(waves):
     figures['en_edges'] = most_within(sorted(t for t in edges(time, enable, 1) + edges(time, enable, -1)
                                              if t > t_bias), CHATTER_WINDOW)
     figures['pulses'] = len(on_phases)
+    figures['edge_step_ns'] = 1e9 * edge_step(time, gate, t_bias)
     return figures
+
+
+def edge_step(time, values, start):
+    """Longest solver step that spans an edge of values after start."""
+    longest = 0.0
+    for index in range(1, len(time)):
+        if time[index] > start and (values[index - 1] < 0) != (values[index] < 0):
+            longest = max(longest, time[index] - time[index - 1])
+    return longest
 
 
 def step(waves):

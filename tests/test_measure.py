@@ -79,6 +79,7 @@ class Regulation(unittest.TestCase):
         self.assertEqual(figures['en_edges'], 1)
         self.assertEqual(figures['short_on'], 0)
         self.assertEqual(figures['pfet_closures'], 1)
+        self.assertAlmostEqual(figures['edge_step_ns'], 1, delta=1e-6)
 
     def test_capacitor_energy_counts(self):
         figures = self.standard(en_highs=[(5 * US, 100 * US), (500 * US, 560 * US), (912 * US, 949 * US)])

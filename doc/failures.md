@@ -24,12 +24,31 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 - **Runt phases from coarse steps.** A step of 2 to 50 ns across the on detector's decision left the off detector latched, which ended the next off phase within a few nanoseconds and shortened the following on phase. The oscillator testbench places breakpoints every 2.5 ns only while RUN_OFF is high and near the end of each on phase, and stops one cycle after the last measured one.
 
+## Power stage and driver
+
+- **Off pfet leaking three times the load.** The first cut's W = 5200 um pfet at L = 0.15 leaked 62 to 69 uA at ff_hot with its gate at VOUT, so at 50 mV the first burst never reached the upper threshold. The pfet is now L = 0.25 at W = 10,400 um (6.5 um fingers), which the switches bench reads at 0.011 uA there. 11,000 um would have met 1.5 ohm with more margin but carried 15.7 pC against the 15 pC budget.
+- **A cross-coupled shifter that could hold the pfet closed.** A shifter fed by PG and its inverse can rest in the "pfet closed" state while VOUT is near 0 V, which would hold NG low from an empty output. The open side of the shifter is driven from P_ON, on the rail.
+- **Dead time short at ss_hot.** Gear with a 2 ns step ceiling read the dead time 1.2 ns short at ss_hot, because the slowly charging RC node was not resolved. The driver bench runs at reltol = 1e-4, which agrees with a 0.05 ns-step run within 0.04 ns.
+- **Wire loads move the dead time.** The schematic's 2 fF wire loads made the dead time 0.6 ns longer than a draft netlist without them, and the delay resistor was trimmed from L = 82 to L = 78 on the schematic.
+
+## Solver set-up
+
+- **Edges stepped over.** With trapezoidal integration and a 1 us step limit, one solver step spanned the end of an on phase and the inductor current fell from 33 to 16 mA inside it, so the first cut's efficiency figures were arithmetic, not circuit. Every simulation now runs with gear, and the converter benches with reltol = 1e-4 (see the convergence run in the README).
+- **Default truncation control skips the on-phase end.** Gear at the default reltol = 1e-3 and a 1 us limit took 15 to 82 ns steps across the fall of NG and up to 30 ns across its rise, so the body diode's conduction and the pfet's closing fell between two points. Tightening trtol alone left 55 ns steps. reltol = 1e-4 resolves the rise of NG at picosecond steps, and the measure script prints the longest step across any NG edge of a run (`edge_step_ns`).
+- **Breakpoint clocks cost more than they save.** Square-wave sources that forced a breakpoint every 5 ns while ARM was high or a detector was deciding made a 250 us window run more than twice as long, because ngspice restarts at a tenth of the breakpoint spacing after each breakpoint. They were dropped.
+- **A looser voltage tolerance changed the circuit.** vntol = 1e-4 with abstol = 1e-10 gave 17 pulses in the 250 us window against 29 with the defaults, so only reltol and bypass are changed.
+
 ## Kit and testbench set-up
+
+- **Ports in the wrong order.** The hand-drawn calb_bias came out with BIAS_OK as its third port, and the fbc bench saw no BIAS_OK at all. xschem takes the .subckt port order from the order of the iopin lines in the file, which are now written in port order.
+- **Nets without names.** A wire's `lab` attribute names nothing in xschem. The first hand-drawn calb_fbc netlisted its stages on net1 to net6, unconnected to the labelled nets. Each net between groups now carries a lab_pin on its wires.
 
 - **Mismatch seed ignored.** The corner headers used while designing set `.option seed=1`, and a later seed option had no effect. The seed must come before the header.
 - **Model bin failure.** pfet_01v8 and pfet_01v8_hvt at W=0.42 L=20 stop with a BSIM4 parameter error (Pclm not positive) at ss and 105 C. The bias and timer stacks use L=19 or W=0.55.
 
 ## Bench measures
+
+- **A chattering EN taken for a valley.** The first run of the new measure at 100 mV read an efficiency of -0.04 % over a 1.8 us "cycle", because EN chattered at its upper threshold and the chatter's rising edge was taken as the next valley. The chatter came from the hysteresis branch switched on the FB side of calb_fbc. Its gate now sits on VREF, a 1.5 pF capacitor across the upper divider resistor shunts the remaining kick, and the benches print `en_edges`, the most EN edges within 2 us, which is 1 without chatter.
 
 - **Edge counts missing.** The first idle and starved testbenches printed no edge count. In an ngspice control block `>` redirects output, so `let high = v(ng) > 0.9` wrote a file instead of comparing. The comparisons now use `gt`.
 - **Regulation cycle taken during start-up.** EN toggles while the rail ramps, so the second rising edge of EN fell inside the rail ramp. The cycle is now taken after BIAS_OK, from the first valley after the first burst.
