@@ -7,7 +7,7 @@ CORNER ?= tt
 # benches with no row of their own, printed on every run
 REVIEW_BENCHES := starved empty zcd clc
 
-.PHONY: all netlists main bench signoff review unit test lock clean
+.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -27,6 +27,10 @@ main: netlists
 # one bench at one corner while designing: make bench BENCH=idle CORNER=tt
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the 30 mV stretch run is too long for CI; its result is recorded in the README
+regulation-30mv: netlists
+	signoff sim benches/long.toml regulation_30mv --corner tt
 
 review: $(REVIEW_BENCHES:%=review-%)
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was raised by reading the plan and the specification again. Each finding below held for the plan. The table gives the failing case, its severity, the fix and the bench that covers it. Bench names are those of ``signoff/calb.toml``.
+The plan was reviewed before any design work, a second reading of the plan raised three more cases, and the first transistor cut and the revised plan were reviewed again. Each finding below held for the design it names. The tables give the failing case, its severity, the fix and the bench that covers it. Bench and row names are those of ``signoff/calb.toml``, and the figures of the status table come from the run it names.
 
-First review
-------------
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,36 @@ First review
      - The pfet closes as soon as LXHI rises.
      - ``current_limit`` prints ``vlx_peak``, held to 2.0 V here.
 
-Second review
--------------
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Start-up from an empty output. Below the headroom of the zero-current comparator (about 1 V on VOUT) LXHI and ZC are invalid. A missing LXHI lets the off detector end the off phase after 125 ns with current still flowing, and the current ratchets past the limit.
+     - high
+     - While VOUT is below the comparator's headroom, LXHI is held low, the pfet stays open, and ZC comes from a rail-powered LX detector, so the off phase still ends at zero current.
+     - ``empty`` from VOUT = 0 V at 50 and 400 mV, peak and reverse inductor current.
+   * - R2
+     - A cross-coupled pair cannot make max(VDD, VOUT) at ss_cold with 1.62 V on the rail and 1.2 V on the output, so PG stops near 0.9 V.
+     - medium
+     - The PG stage and its n-wells run from VOUT directly, behind a level shifter.
+     - ``bias_startup`` prints ``ipeak_ramp``; ``switches`` prints ``ramp_leak``.
+   * - R3
+     - The trip budget of the current limit leaves out the untrimmed offset and the delay, so a fast-cold part can reach about 62 mA while the row reads the current at the ILIM edge.
+     - medium
+     - The bench reads the true inductor peak over every pulse (``ipeak``) and the current at the opening of the same pulse (``i_at_open``), and the row is judged over mismatch samples at ff_cold and ss_hot.
+     - ``current_limit`` at every corner; row ``current_limit_mismatch``.
+
+Review of the first transistor cut
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -74,37 +102,75 @@ Second review
      - Fix
      - Covered by
    * - 10
-     - Start-up from an empty output. Below the headroom of the zero-current comparator (about 1 V on VOUT) LXHI and ZC are invalid. A missing LXHI lets the off detector end the off phase after 125 ns with current still flowing, and the current ratchets past the limit.
+     - The solver steps across switching edges. With trapezoidal integration and a 1 us limit one step spans the end of an on phase, latches land at their balance point inside long steps, and the efficiency at 100 mV reads 16 points low.
      - high
-     - While VOUT is below the comparator's headroom, LXHI is held low, the pfet stays open, and ZC comes from a rail-powered LX detector, so the off phase still ends at zero current.
-     - See the status table below.
+     - Gear in every simulation, and reltol = 1e-4 in every converter bench, chosen by a convergence run. The measure prints the longest step across an NG edge.
+     - The convergence run in the README; ``edge_step_ns`` of every converter run.
    * - 11
-     - A cross-coupled pair cannot make max(VDD, VOUT) at ss_cold with 1.62 V on the rail and 1.2 V on the output, so PG stops near 0.9 V.
-     - medium
-     - The PG stage and its n-wells run from VOUT directly. A rail-level input that is low while the rail is down leaves PG at VOUT, so the pfet stays open during the rail ramp.
-     - ``bias_startup`` prints ``ipeak_ramp``.
+     - The off pfet (5200 um, L = 0.15) leaks 62 to 69 uA at ff_hot with its gate at its source, three times the 20 uA load, so the 50 mV burst never ends.
+     - high
+     - pfet_01v8 at L = 0.25, 10,400 um.
+     - Rows ``pfet_leakage`` and ``nfet_leakage`` (``switches`` at every corner); ``regulation_50mv`` at ff_hot.
    * - 12
-     - The trip budget of the current limit leaves out the untrimmed offset and the delay, so a fast-cold part can reach about 62 mA while the row reads the current at the ILIM edge.
+     - ZC trips, the body diode lifts LX again and ZC falls, so a pulse of a few nanoseconds half-sets the phase latch and on phases of 7 to 17 ns follow.
+     - high
+     - Zero current is latched as a level until RUN_OFF falls, and the phase set is held until RUN_ON has risen.
+     - Row ``short_on_phases``; ``steer`` block bench.
+   * - 13
+     - EN chatters for about 1 us at each threshold, because a hysteresis branch switched on the FB side kicks a 1.2 Mohm node.
      - medium
-     - The bench reads the true inductor peak over every pulse (``ipeak``), next to the current when the switch opens (``i_at_open``).
-     - ``current_limit`` at every corner.
+     - Hysteresis current taken with its gate on VREF; 1.5 pF across the upper divider resistor.
+     - Rows ``en_edges`` and ``en_edges_ramp``.
+   * - 14
+     - The zero-current comparator's armed current comes from a pfet used as a resistor and varies about three times over the corners, and its kick capacitors step the bias by an amount that follows the rail.
+     - medium
+     - Armed current mirrored from IB, bias gates held at their armed level, only the drains switched, no kick capacitors.
+     - ``zcd`` at every corner.
+   * - 15
+     - The BIAS_OK pull-up is a chain of long pfets whose current rises with the rail, 82 nA at ff_cold against 100 nA of core current.
+     - medium
+     - The pull-up is four series units of the core mirror, a quarter of the core current.
+     - Row ``bias_startup`` at every corner.
+   * - 16
+     - A VOUT-level node drives a gate whose source is on a 1.98 V rail, which is then half on.
+     - medium
+     - Level shifters in calb_driver and calb_zcd wherever the VOUT or LX domain drives a rail-domain gate.
+     - ``driver`` (``vdd_rest``); ``idle``.
+   * - 17
+     - The one-pulse rule and the pfet on-time bound rest on bare capacitors and a pfet-resistor timer.
+     - medium
+     - Static latches; the bound is a copy of the on timer in the oscillator core.
+     - ``steer``; ``starved`` at every corner.
 
-Status of the second review
----------------------------
+Review of the revised plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 20 72
+   :widths: 4 36 8 30 22
 
    * - No.
-     - Status
-     - Notes
-   * - 10
-     - fixed
-     - calb_zcd holds LXHI low while a rail-powered detector finds VOUT below the comparator's headroom, and then takes ZC from a rail-powered LX-low detector. The ``empty`` bench starts from VOUT = 0 V at 50 and 400 mV and prints the peak inductor current over the first 200 us, which stays bounded by the current limit. The whole charge to 1.2 V is left to the model's start-up bench, which is not built yet.
-   * - 11
-     - fixed
-     - The PG chain of calb_driver and its n-wells run from VOUT, with no cross-coupled pair.
-   * - 12
-     - open, listed
-     - The bench reads the true inductor peak. Mismatch samples of the current limit at ff_cold and ss_hot are not run yet, and stand in ``signoff/pending``.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - ARM rises while LX is still low, so the comparator's first answer is ZC. Latched from the first ZC, zero seen ends every off phase at T_OFF with current flowing.
+     - high
+     - Zero seen is set only by a ZC that follows LXHI in the same off phase. A pulse that never raised LXHI ends at DONE_OFF if ZC is high then.
+     - Rows ``pfet_closures`` and ``short_on_phases``; ``starved``.
+   * - 19
+     - regulation_50mv cannot fit 10 CPU minutes at the first cut's cost of about 1,200 iterations of 3 ms a pulse, and regulation_30mv needs about 640 pulses.
+     - high
+     - A leaner control, stops at the first valley at every corner but tt, and the 30 mV stretch bench as a make target outside CI.
+     - Iterations and points of every converter run, printed by ``measure.py usage``; the CPU times in the README.
+   * - 20
+     - A 55 mA pulse slews LX to the body-diode clamp of VOUT + 0.93 V faster than any LXHI path can close the pfet, so a 2.0 V bound on the peak cannot hold.
+     - medium
+     - The peak is budgeted as the clamped value, with the time above VOUT + 0.5 V bounded to 20 ns a pulse.
+     - Row ``lx_high_time``; ``current_limit`` prints ``vlx_peak``.
+   * - 21
+     - pfet_01v8 at L = 0.25 needs about 11,000 um and 15 pC, against a PG taper sized for 5.3 pC.
+     - low
+     - 10,400 um (1.34 ohm, 14.8 pC at tt) and a PG taper of 4, 24 and 160 um.
+     - ``driver`` (edges, ``pg_charge``) and row ``dead_time``.
