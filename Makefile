@@ -7,7 +7,7 @@ CORNER ?= tt
 # benches with no row of their own, printed on every run
 REVIEW_BENCHES := starved empty zcd clc
 
-.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv
+.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv crossed convergence
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -31,6 +31,20 @@ bench: netlists
 # the 30 mV stretch run is too long for CI; its result is recorded in the README
 regulation-30mv: netlists
 	signoff sim benches/long.toml regulation_30mv --corner tt
+
+# block benches once at the crossings of the ranges, outside CI; corners run one after another within a bench
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high ff_cold_low
+CROSSED_BENCHES := fbc zcd clc switches driver oscillator steer idle current_limit
+
+crossed: netlists
+	@echo $(CROSSED_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+	  'for corner in $(CROSSED_CORNERS); do signoff sim benches/crossed.toml BENCH --corner $$corner; done > build/crossed-BENCH.log 2>&1'
+	@grep -h -E "^[a-z_]+ [a-z_]+: |^row " build/crossed-*.log
+
+# the convergence run of the README: the main efficiency bench with its step control tightened twofold
+convergence: netlists
+	signoff sim $(CONFIG) efficiency_100mv --corner tt --out build/convergence-base
+	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-5 --at chgtol=2.5e-13 --out build/convergence-tight
 
 review: $(REVIEW_BENCHES:%=review-%)
 

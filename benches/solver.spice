@@ -1,4 +1,5 @@
 * solver settings of every converter bench, chosen by the convergence run in the README
-* gear comes from the sign-off configuration, and the tight truncation-error control catches the switching edges
-.param reltol=1e-4 maxstep=1u
-.option reltol={reltol} bypass=1
+* gear comes from the sign-off configuration; the tight reltol catches the switching edges, and the
+* looser charge floor keeps the solver from crawling through the idle stretches on femtofarad nodes
+.param reltol=1e-4 chgtol=5e-13 maxstep=1u
+.option reltol={reltol} chgtol={chgtol} bypass=1
