@@ -35,4 +35,5 @@ set wr_vecnames
 wrdata waves.txt v(vout) v(vesr) v(vdd) v(vin) v(lx) i(vrail) i(vgen) i(vload) i(l1) v(xdut.en) v(xdut.bias_ok) v(xdut.ng) v(xdut.pg)
 rusage traniter > usage.txt
 rusage tranpoints >> usage.txt
+rusage trantime >> usage.txt
 .endc

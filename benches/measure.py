@@ -309,9 +309,10 @@ def usage(path):
     try:
         iterations = int(found['Transient iterations'])
         points = int(found['Transient timepoints'])
+        seconds = float(found['Transient analysis time'])
     except (KeyError, ValueError):
-        raise WaveError('%s lacks the transient iteration and point counts' % path)
-    return {'iterations': iterations, 'points': points}
+        raise WaveError('%s lacks the transient iteration and point counts or the analysis time' % path)
+    return {'iterations': iterations, 'points': points, 'analysis_s': seconds}
 
 
 KINDS = {'regulation': regulation, 'step': step, 'limit': limit, 'edges': edge_count, 'hysteresis': hysteresis}

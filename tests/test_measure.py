@@ -230,6 +230,7 @@ class Files(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn('iterations = 4200', result.stdout)
         self.assertIn('points = 2110', result.stdout)
+        self.assertIn('analysis_s = 12.5', result.stdout)
 
     def test_usage_missing_counts_fails(self):
         result = self.run_main('usage', os.path.join(HERE, 'cases', 'garbled_waves.txt'))
