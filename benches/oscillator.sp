@@ -7,8 +7,8 @@ crail vdd 0 100n
 vhalf half 0 {vdd/2}
 
 xbias vdd 0 ib_fbc ib_clc ib_zcd ib_osc bias_ok calb_bias
-xosc vdd 0 ib_osc run_on run_off done_on done_off calb_osc_core
-xsteer vdd 0 vdd vdd 0 0 done_on done_off bias_ok run_on run_off arm clc_on n_on p_on damp calb_steer
+xosc vdd 0 ib_osc run_on run_off p_on done_on done_off done_pfet calb_osc_core
+xsteer vdd 0 vdd vdd 0 0 done_on done_off done_pfet bias_ok run_on run_off arm clc_on n_on p_on damp calb_steer
 
 * comparator bias inputs
 xfbc ib_fbc ib_fbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4

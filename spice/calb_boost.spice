@@ -9,8 +9,8 @@ xdivider vout_k fb VSS calb_divider
 xfbc VDD VSS ib_fbc fb VREF en calb_fbc
 
 * timing and steering
-xosc VDD VSS ib_osc run_on run_off done_on done_off calb_osc_core
-xsteer VDD VSS en zc lxhi ilim done_on done_off bias_ok run_on run_off arm clc_on n_on p_on damp calb_steer
+xosc VDD VSS ib_osc run_on run_off p_on done_on done_off done_pfet calb_osc_core
+xsteer VDD VSS en zc lxhi ilim done_on done_off done_pfet bias_ok run_on run_off arm clc_on n_on p_on damp calb_steer
 
 * comparators on the switch node
 xzcd VDD VSS ib_zcd lx_k vout_k arm zc lxhi calb_zcd
