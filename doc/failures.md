@@ -20,6 +20,9 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 - **A glitch filter on ZC broke the current limit.** A 12 ns filter on ZC in the steering latch hid the false pulse at tt, but the current limit stopped acting at ss_hot (95 mA) and ff_cold (70 mA), and the efficiency at 100 mV fell from 49.8 to 45.5 %. The filter was removed, and the fix was made in the zero-current comparator instead.
 
+- **Spurious zero seen.** In a converter window, 6 of 41 off phases never closed the pfet and ended at DONE_OFF with 16 to 17 mA flowing. One 3 to 12 ns solver step spanned the whole on-to-off transition, and the zero-seen latch settled set from the comparator's answer at ARM. ZC is now ignored for about 40 ns after RUN_OFF rises, by an RC whose capacitor is emptied as the off phase ends, which matches the comparator's stated 20 ns validity after ARM.
+- **Oscillator detectors latch numerically.** The detector's feedback device makes it bistable while its RUN input is high, and a solver step across a RUN edge left the off detector latched with its timing node at 0 V (block bench, ff_hot). The steer bench runs at reltol = 1e-4 with a 4 ns step limit, which also stops its blanking figure reading up to 20 ns short.
+
 ## Oscillator testbench
 
 - **Runt phases from coarse steps.** A step of 2 to 50 ns across the on detector's decision left the off detector latched, which ended the next off phase within a few nanoseconds and shortened the following on phase. The oscillator testbench places breakpoints every 2.5 ns only while RUN_OFF is high and near the end of each on phase, and stops one cycle after the last measured one.
@@ -36,6 +39,8 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Edges stepped over.** With trapezoidal integration and a 1 us step limit, one solver step spanned the end of an on phase and the inductor current fell from 33 to 16 mA inside it, so the first cut's efficiency figures were arithmetic, not circuit. Every simulation now runs with gear, and the converter benches with reltol = 1e-4 (see the convergence run in the README).
 - **Default truncation control skips the on-phase end.** Gear at the default reltol = 1e-3 and a 1 us limit took 15 to 82 ns steps across the fall of NG and up to 30 ns across its rise, so the body diode's conduction and the pfet's closing fell between two points. Tightening trtol alone left 55 ns steps. reltol = 1e-4 resolves the rise of NG at picosecond steps, and the measure script prints the longest step across any NG edge of a run (`edge_step_ns`).
 - **Breakpoint clocks cost more than they save.** Square-wave sources that forced a breakpoint every 5 ns while ARM was high or a detector was deciding made a 250 us window run more than twice as long, because ngspice restarts at a tenth of the breakpoint spacing after each breakpoint. They were dropped.
+- **The XSPICE stop counter slowed the idle stretches.** The first converter benches counted valleys with XSPICE bridges and flip-flops on EN and BIAS_OK, and a 200 us idle window took more than 75 s against 10 s without them. The valleys are now counted by `stop when` conditions in the control block.
+- **Idle stretches at nanosecond steps.** At reltol = 1e-4 the solver crawled through the idle after a burst at about 7 ns a step (40,000 points in 200 us), held there by the truncation error of femtofarad nodes drifting by nanovolts. chgtol = 5e-13 in place of 1e-14 brings the same window to about 1,000 points, and the convergence run shows it moves the figures by less than the limits.
 - **A looser voltage tolerance changed the circuit.** vntol = 1e-4 with abstol = 1e-10 gave 17 pulses in the 250 us window against 29 with the defaults, so only reltol and bypass are changed.
 
 ## Kit and testbench set-up
