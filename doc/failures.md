@@ -7,6 +7,8 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **False trip after BIAS_OK.** In the converter, ILIM rose 10 to 25 ns into every on phase during the first microseconds after BIAS_OK, with less than 0.5 mV across the sense resistor, so each on phase was cut at the end of blanking. The pfet bias line of calb_clc carries about 6.5 pF of mirror gates and was charged by 100 nA, so it settled about 40 us after the rail ramp. Two start-up helpers now pull the bias line and the common-gate node close to their final values and switch themselves off, and the second stage output is held low for the first 27 to 48 ns of each on phase.
 - **Decision branch current.** The first cut drew 14 uA (tt) to 21 uA while CLC_ON was high, about 10 % of the energy of a 50 mV pulse. The tail and load currents now come from the switched mirror, for 4.4 uA in the decision branch.
 
+- **A lower-offset cut that was too slow.** A second cut with 16 + 16 input units of W = 8 L = 8, a preamp gain of 23 and enable switching split between drains and sources cut the offset to 0.72 mV at 3 sigma (12 samples at tt) and the enable kick to 0.1 % of CSREF, but its delay rose to 280 to 310 ns against 100 ns, and its bias node, charged from 100 nA through the larger input gates, raised ILIM during the first on phases after BIAS_OK. In the converter at 100 mV that gave 39 on phases shorter than 1 us. The first cut stays in the design, and the offset budget stays open.
+
 ## Zero-current comparator
 
 - **Large early offset.** The first cut tripped 9 mV early at tt (4.5 to 11.5 mV over the corners), which opens the 1.5 ohm pfet at about 6 mA. The sink ratio was changed from 14/12 to 19/18, for 4.4 mV at tt. A smaller offset was tried and made the ss_hot delay 91 ns.
