@@ -122,6 +122,22 @@ def high_intervals(time, values):
     return intervals
 
 
+def transitions(time, values):
+    """Rising and falling transitions of a logic signal, with edges closer than the chatter
+    window merged into one, timed at its first edge; a cluster that ends where it began is dropped."""
+    found = sorted([(t, 1) for t in crossings(time, values, 1)] + [(t, -1) for t in crossings(time, values, -1)])
+    rising, falling = [], []
+    index = 0
+    while index < len(found):
+        last = index
+        while last + 1 < len(found) and found[last + 1][0] - found[last][0] < CHATTER_WINDOW:
+            last += 1
+        if (last - index) % 2 == 0:
+            (rising if found[index][1] > 0 else falling).append(found[index][0])
+        index = last + 1
+    return rising, falling
+
+
 def first_after(times, start, what):
     later = [t for t in times if t > start]
     if not later:
@@ -146,8 +162,10 @@ def regulation(waves):
 
     # first burst, then the valleys that follow it
     t_bias = first_after(edges(time, bias_ok, 1), time[0], 'rise of BIAS_OK')
-    t_full = first_after(edges(time, enable, -1), t_bias, 'fall of EN ending the first burst')
-    en_rises = [t for t in edges(time, enable, 1) if t > t_full]
+    t_first = first_after(crossings(time, gate, 1), t_bias, 'on phase')
+    rising, falling = transitions(time, enable)
+    t_full = first_after(falling, t_first, 'fall of EN ending the first burst')
+    en_rises = [t for t in rising if t > t_full]
     if not en_rises:
         raise WaveError('the output never fell back to its valley after the first burst')
     window = [(v, t) for t, v in zip(time, vout) if t >= t_full]
@@ -173,13 +191,13 @@ def regulation(waves):
         figures['rail_share'] = 100 * integral(time, rail, start, end) / e_in
 
     # pulse checks from the end of the first burst on
-    on_phases = [(a, b) for a, b in high_intervals(time, gate) if a > t_bias]
+    on_phases = [(a, b) for a, b in high_intervals(time, gate) if a >= t_first]
     figures['short_on'] = sum(1 for a, b in on_phases if b - a < SHORT_ON)
-    figures['pfet_closures'] = pfet_closures(time, gate, pfet_gate, t_bias)
+    figures['pfet_closures'] = pfet_closures(time, gate, pfet_gate, t_first)
     figures['en_edges'] = most_within(sorted(t for t in edges(time, enable, 1) + edges(time, enable, -1)
-                                             if t > t_bias), CHATTER_WINDOW)
+                                             if t > t_first), CHATTER_WINDOW)
     figures['pulses'] = len(on_phases)
-    figures['edge_step_ns'] = 1e9 * edge_step(time, gate, t_bias)
+    figures['edge_step_ns'] = 1e9 * edge_step(time, gate, t_first)
     return figures
 
 

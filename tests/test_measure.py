@@ -89,6 +89,19 @@ class Regulation(unittest.TestCase):
         e_in = (0.05 * 2e-3 + 1.8 * 1e-6) * 412 * US
         self.assertAlmostEqual(figures['efficiency'], 100 * (e_load + e_cap) / e_in, delta=0.01)
 
+    def test_en_toggling_before_the_first_pulse_ignored(self):
+        figures = self.standard(en_highs=[(5 * US, 7 * US), (8 * US, 100 * US), (500 * US, 560 * US),
+                                          (900 * US, 949 * US)])
+        self.assertAlmostEqual(figures['valley'], 1.195, places=6)
+        self.assertAlmostEqual(figures['cycle_us'], 400, places=3)
+        self.assertEqual(figures['en_edges'], 1)
+
+    def test_glitch_at_the_valley_merged(self):
+        figures = self.standard(en_highs=[(5 * US, 100 * US), (500 * US, 500.01 * US), (500.02 * US, 560 * US),
+                                          (900 * US, 949 * US)])
+        self.assertAlmostEqual(figures['cycle_us'], 400, places=3)
+        self.assertEqual(figures['en_edges'], 3)
+
     def test_short_on_phase_either_order(self):
         first = self.standard(gate_highs=[(20 * US, 20.5 * US), (501 * US, 509 * US)])
         second = self.standard(gate_highs=[(20 * US, 28 * US), (501 * US, 501.5 * US)])

@@ -31,7 +31,7 @@ CALB is an asynchronous PFM boost converter for SKY130 that regulates the valley
 
 The feedback comparator asserts EN when the divided output falls below VREF. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends when the on detector fires or when the current limit trips after its blanking time, whichever comes first. A falling EN never shortens an on phase.
 
-In the off phase the nfet opens and C_OFF charges. The inductor lifts LX, and the synchronous pfet is closed as soon as the zero-current comparator reports LX above VOUT (LXHI). The same comparator opens the pfet when LX falls back toward VOUT, which is zero current (ZC). The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor.
+In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
 While BIAS_OK is low the steering latch is held idle. The pfet's gate driver runs from VOUT, so the pfet stays open while the rail ramps up under a charged output. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
