@@ -174,3 +174,61 @@ Review of the revised plan
      - low
      - 10,400 um (1.34 ohm, 14.8 pC at tt) and a PG taper of 4, 24 and 160 um.
      - ``driver`` (edges, ``pg_charge``) and row ``dead_time``.
+
+Status
+------
+
+The figures come from the runs named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - No.
+     - Status
+     - Notes
+   * - R1
+     - fixed
+     - ``empty`` at tt peaks at 14.9 mA (50 mV) and 37.8 mA (400 mV) over the first 200 us, with reverse peaks of 0.29 and 0.11 mA. The whole charge to 1.2 V is left to the model, not built yet.
+   * - R2
+     - fixed
+     - ``bias_startup`` reads at most 0.93 uA of inductor current during the rail ramp at any corner.
+   * - R3
+     - fixed
+     - ``current_limit_mismatch`` reads 34.3 to 40.1 mA at ss_hot and 45.6 to 58.2 mA at ff_cold over five samples each. The comparator's offset budget stays open.
+   * - 10
+     - open, listed
+     - Gear and the step control are in every converter bench, but halving reltol and chgtol moves the efficiency by 2.0 points, and one step of about 95 ns still spans the end of a burst's last on phase.
+   * - 11
+     - fixed
+     - ``pfet_leakage`` reads at most 0.011 uA, ``nfet_leakage`` at most 0.27 uA, both at ff_hot.
+   * - 12
+     - fixed
+     - ``short_on_phases`` reads 0 in every finished 50 mV run.
+   * - 13
+     - open, listed
+     - ``en_edges`` reads 3 at the valley in two mismatch samples, and ``en_edges_ramp`` reads 6 at ff_hot and 4 at ss_cold.
+   * - 14
+     - open, listed
+     - The zero-current comparator's rework is not in the design yet.
+   * - 15
+     - fixed
+     - ``bias_startup`` reads 12.1 to 24.8 us over the corners.
+   * - 16
+     - partly fixed
+     - calb_driver has its level shifter. calb_zcd still drives rail-domain gates from DN.
+   * - 17
+     - fixed
+     - calb_steer holds no state on a capacitor, and the pfet bound comes from the oscillator's third half (2.25 to 3.15 us in the steer bench).
+   * - 18
+     - partly fixed
+     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 at ss_cold, ff_hot and one mismatch sample.
+   * - 19
+     - open, listed
+     - regulation_50mv takes 10 to 26 minutes of analysis a run, and the 30 mV bench runs outside CI.
+   * - 20
+     - open, listed
+     - ``lx_high_time`` reads up to 114.5 ns a pulse against 20 ns.
+   * - 21
+     - fixed
+     - 10,400 um, 1.34 ohm and 16.6 pC drawn from VOUT per PG cycle at tt; ``dead_time`` reads 5.63 to 13.47 ns.

@@ -37,25 +37,28 @@ While BIAS_OK is low the steering latch is held idle. The pfet's gate driver run
 
 ## Electrical characteristics
 
-All figures come from the schematic, in the `signoff run` of the design at commit 12f1b01, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). None comes from the model or from an extracted layout yet. The README gives each figure per corner.
+All figures come from the schematic, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). The block and oscillator figures come from the `signoff run` of commit f10530b on a clean clone. The converter figures were taken by the measure script of commit e2c2e1d from the waveforms of that run, and from `signoff sim` runs of commit e2c2e1d for the runs that the first one stopped on its time limit; the two commits hold the same design. None comes from the model or from an extracted layout yet. The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output valley | 50 mV, 20 uA, tt ss_cold ss_hot | 1.1994 | 1.1995 | 1.2002 | V | schematic |
-| Output valley | 50 mV, 20 uA, ff_hot | | no regulation cycle in 9 ms | | | schematic |
-| Output valley | 50 mV, 20 uA, ff_cold | | run not finished in 40 min | | | schematic |
-| Output valley | 100 mV, 50 uA, tt | | 1.1993 | | V | schematic |
-| Lowest output, 5 to 100 uA step | 100 mV | 1.1497 | | | V | schematic |
-| Efficiency | 100 mV, 50 uA, tt | | 44.1 | | % | schematic |
-| Efficiency | 50 mV, 20 uA, tt | | 61.9 | | % | schematic |
-| Rail idle current | 1.8 V, 27 C, no switching | | 1.585 | | uA | schematic |
-| Peak inductor current at the limit | 300 mV | 29.1 | 39.6 | 47.0 | mA | schematic |
-| Bias start-up, from the rail ramp | | 11.8 | 17.1 | 26.5 | us | schematic |
-| T_ON/T_OFF | corners | 53.9 | 56.4 | 57.6 | | schematic |
-| T_ON/T_OFF | 20 mismatch samples, tt | 51.5 | | 63.5 | | schematic |
-| T_ON | tt | | 7.9 | | us | schematic |
-| T_OFF | tt | | 140.1 | | ns | schematic |
+| Output valley | 50 mV, 20 uA, corners | @V50MIN@ | @V50TYP@ | @V50MAX@ | V | schematic |
+| Output valley | 50 mV, 20 uA, 5 mismatch samples at tt | @MMMIN@ | | @MMMAX@ | V | schematic |
+| Output valley | 100 mV, 50 uA, tt | | 1.1994 | | V | schematic |
+| Valley after a 5 to 100 uA step | 100 mV | 1.1990 | @LSTYP@ | 1.2001 | V | schematic |
+| Lowest output across the step, from the 1.15 V pre-charge | 100 mV | 1.1499 | | | V | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 69.9 | | % | schematic |
+| Efficiency | 50 mV, 20 uA, tt | | @EFF50@ | | % | schematic |
+| Rail idle current | 1.8 V, 27 C, no switching | | 1.562 | | uA | schematic |
+| Peak inductor current at the limit | 300 mV, corners | 29.5 | 38.6 | 47.9 | mA | schematic |
+| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 34.3 | | 58.2 | mA | schematic |
+| Bias start-up, from the rail ramp | | 12.1 | 16.2 | 24.8 | us | schematic |
+| T_ON/T_OFF | corners | 54.0 | 56.5 | 57.6 | | schematic |
+| T_ON/T_OFF | 20 mismatch samples, tt | 39.97 | | 58.72 | | schematic |
+| pfet on-resistance at V_GS = -1.2 V | corners | 1.01 | 1.34 | 2.17 | ohm | schematic |
+| nfet on-resistance | corners | 0.206 | 0.300 | 0.419 | ohm | schematic |
+| pfet off leakage, 1.1 V across | corners | | | 0.011 | uA | schematic |
+| nfet off leakage, LX at 1.2 V | corners | | | 0.266 | uA | schematic |
+| Dead time, pfet open to nfet closed | corners | 5.63 | 8.81 | 13.47 | ns | schematic |
 | Zero-current comparator early offset | tt | | 4.1 | | mV | schematic |
-| Current-limit threshold across the sense resistor | tt | | 9.9 | | mV | schematic |
 
-The area is not reported yet, because no block is drawn.
+The T_ON/T_OFF minimum of 39.97 at one mismatch sample is below the specification's 45 and is open. The area is not reported yet, because no block is drawn.

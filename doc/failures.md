@@ -62,6 +62,11 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Converter at the corners
 
+- **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. The same runs finish alone, so the limit was raised to 60 and 40 minutes and the figures were taken from runs that ended by simulated time.
+- **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
+- **EN toggling on the slow ramp.** The feedback comparator's block bench gives 6 EN edges at ff_hot, where EN falls and rises at 1.19 V as the bias settles, and 4 at ss_cold. Not yet mended.
+- **One oscillator mismatch sample at 40.** Sample 18 of the 20 reads T_ON/T_OFF = 39.97 against 53.95 to 58.72 for the others, after the third timer half was added. Whether a detector was left latched by a long solver step is not yet known.
+
 - **Deadlock of the steering latch.** At 100 mV and tt the converter stopped switching after about 300 us with the nfet held on and 54 mA in the inductor. The phase latch had its set input (EN with the converter believed idle) and its reset input (DONE_ON) asserted together, so both outputs sat low and neither won. The set input now includes the reset condition, so a pending reset always wins.
 - **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
 - **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
