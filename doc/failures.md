@@ -42,7 +42,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Default truncation control skips the on-phase end.** Gear at the default reltol = 1e-3 and a 1 us limit took 15 to 82 ns steps across the fall of NG and up to 30 ns across its rise, so the body diode's conduction and the pfet's closing fell between two points. Tightening trtol alone left 55 ns steps. reltol = 1e-4 resolves the rise of NG at picosecond steps, and the measure script prints the longest step across any NG edge of a run (`edge_step_ns`).
 - **Breakpoint clocks cost more than they save.** Square-wave sources that forced a breakpoint every 5 ns while ARM was high or a detector was deciding made a 250 us window run more than twice as long, because ngspice restarts at a tenth of the breakpoint spacing after each breakpoint. They were dropped.
 - **The XSPICE stop counter slowed the idle stretches.** The first converter benches counted valleys with XSPICE bridges and flip-flops on EN and BIAS_OK, and a 200 us idle window took more than 75 s against 10 s without them. The valleys are now counted by `stop when` conditions in the control block.
-- **Idle stretches at nanosecond steps.** At reltol = 1e-4 the solver crawled through the idle after a burst at about 7 ns a step (40,000 points in 200 us), held there by the truncation error of femtofarad nodes drifting by nanovolts. chgtol = 5e-13 in place of 1e-14 brings the same window to about 1,000 points, and the convergence run shows it moves the figures by less than the limits.
+- **Idle stretches at nanosecond steps.** At reltol = 1e-4 the solver crawled through the idle after a burst at about 7 ns a step (40,000 points in 200 us), held there by the truncation error of femtofarad nodes drifting by nanovolts. chgtol = 5e-13 in place of 1e-14 brings the same window to about 1,000 points. The convergence run shows that this setting is not converged for efficiency (2.0 points between it and its halved setting), which stays open.
 - **A looser voltage tolerance changed the circuit.** vntol = 1e-4 with abstol = 1e-10 gave 17 pulses in the 250 us window against 29 with the defaults, so only reltol and bypass are changed.
 
 ## Kit and testbench set-up
@@ -62,7 +62,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Converter at the corners
 
-- **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. The same runs finish alone, so the limit was raised to 60 and 40 minutes and the figures were taken from runs that ended by simulated time.
+- **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4.5 ms at 50 mV, 2 ms for the load step) within a 90 minute limit, so a run that finds no valley ends by its own count.
 - **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
 - **EN toggling on the slow ramp.** The feedback comparator's block bench gives 6 EN edges at ff_hot, where EN falls and rises at 1.19 V as the bias settles, and 4 at ss_cold. Not yet mended.
 - **One oscillator mismatch sample at 40.** Sample 18 of the 20 reads T_ON/T_OFF = 39.97 against 53.95 to 58.72 for the others, after the third timer half was added. Whether a detector was left latched by a long solver step is not yet known.
