@@ -62,7 +62,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Converter at the corners
 
-- **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4.5 ms at 50 mV, 2 ms for the load step) within a 60 minute limit, which every run that found its valley kept well inside.
+- **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4 ms at 50 mV, 1 ms for the load step) within a 60 minute limit, which every run that found its valley kept well inside.
 - **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
 - **EN toggling on the slow ramp.** The feedback comparator's block bench gives 6 EN edges at ff_hot, where EN falls and rises at 1.19 V as the bias settles, and 4 at ss_cold. Not yet mended.
 - **One oscillator mismatch sample at 40.** Sample 18 of the 20 reads T_ON/T_OFF = 39.97 against 53.95 to 58.72 for the others, after the third timer half was added. Whether a detector was left latched by a long solver step is not yet known.
