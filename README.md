@@ -63,7 +63,7 @@ The project's own rows, from the design review, in the same runs:
 | en_edges_ramp, fbc bench | exactly 2 | 2 | 4 | 2 | 2 | 6 | unmet |
 | lx_high_time, 300 mV (ns) | at most 20 | 81.0 | 114.5 | 0.7 | 79.1 | 77.7 | unmet |
 
-At tt, regulation_50mv and load_step had not ended their first burst after 33 and 27 minutes of analysis, and the same held for two of the five mismatch samples at 50 mV, while 100 mV at 50 uA regulates at tt. The cause is not found yet. The benches now stop at 4 ms and 2 ms of simulated time within a 60 minute limit, so such a run fails its row whichever ends it first. At ff_cold the 50 mV run stopped at a glitch of EN after its first burst, which the bench's stop condition takes for a valley.
+At tt, regulation_50mv and load_step had not ended their first burst after 33 and 27 minutes of analysis, and the same held for two of the five mismatch samples at 50 mV, while 100 mV at 50 uA regulates at tt. The cause is not found yet. The benches now stop at 4 ms and 1 ms of simulated time within a 60 minute limit, so such a run fails its row whichever ends it first. At ff_cold the 50 mV run stopped at a glitch of EN after its first burst, which the bench's stop condition takes for a valley.
 
 The review benches print, at tt in the same run: `starved` 18 on phases in 150 us at 5 mV with a reverse peak of 1.74 mA; `empty` from VOUT = 0 V a peak inductor current of 14.9 mA at 50 mV and 37.8 mA at 400 mV over the first 200 us; `zcd` a delay of -82.2 ns on the 40 mV/us ramp and -30.6 ns on the 80 mV/us ramp (negative is early), an early offset of 4.1 mV and a false ZC of 0.016 V after ARM. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt, and the driver draws 16.6 pC from VOUT for each PG cycle.
 
