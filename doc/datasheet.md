@@ -41,13 +41,13 @@ All figures come from the schematic, over the five corners tt (1.8 V, 27 C), ss_
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output valley | 50 mV, 20 uA, corners | @V50MIN@ | @V50TYP@ | @V50MAX@ | V | schematic |
-| Output valley | 50 mV, 20 uA, 5 mismatch samples at tt | @MMMIN@ | | @MMMAX@ | V | schematic |
+| Output valley | 50 mV, 20 uA, ss_cold, ss_hot, ff_hot (unmet at tt and ff_cold) | 1.1987 | | 1.2002 | V | schematic |
+| Output valley | 50 mV, 20 uA, mismatch samples 1, 4 and 5 at tt (unmet in 2 and 3) | 1.1977 | | 1.2013 | V | schematic |
 | Output valley | 100 mV, 50 uA, tt | | 1.1994 | | V | schematic |
-| Valley after a 5 to 100 uA step | 100 mV | 1.1990 | @LSTYP@ | 1.2001 | V | schematic |
-| Lowest output across the step, from the 1.15 V pre-charge | 100 mV | 1.1499 | | | V | schematic |
+| Valley after a 5 to 100 uA step | 100 mV, every corner but tt (unmet at tt) | 1.1990 | | 1.2001 | V | schematic |
+| Lowest output across the step, from the 1.15 V pre-charge | 100 mV, every corner but tt | 1.1499 | | | V | schematic |
 | Efficiency | 100 mV, 50 uA, tt | | 69.9 | | % | schematic |
-| Efficiency | 50 mV, 20 uA, tt | | @EFF50@ | | % | schematic |
+| Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.562 | | uA | schematic |
 | Peak inductor current at the limit | 300 mV, corners | 29.5 | 38.6 | 47.9 | mA | schematic |
 | Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 34.3 | | 58.2 | mA | schematic |
@@ -61,4 +61,4 @@ All figures come from the schematic, over the five corners tt (1.8 V, 27 C), ss_
 | Dead time, pfet open to nfet closed | corners | 5.63 | 8.81 | 13.47 | ns | schematic |
 | Zero-current comparator early offset | tt | | 4.1 | | mV | schematic |
 
-The T_ON/T_OFF minimum of 39.97 at one mismatch sample is below the specification's 45 and is open. The area is not reported yet, because no block is drawn.
+The T_ON/T_OFF minimum of 39.97 at one mismatch sample is below the specification's 45 and is open. At tt the 50 mV run and the load step had not ended their first burst when they were stopped, and the 50 mV run at ff_cold stopped at a glitch of EN, so those valleys are unmet. The area is not reported yet, because no block is drawn.
