@@ -95,7 +95,7 @@ Each converter run prints its Newton iterations, time points and analysis time (
 | regulation_50mv, samples 1, 4 and 5 at tt | to the first valley | 131 to 195 | 218,375 to 325,307 | 614 to 1,164 |
 | load_step, ss_hot, ss_cold, ff_hot | to the first valley after the step | 40 to 59 | 77,106 to 124,872 | 324 to 515 |
 
-A pulse costs about 1,300 to 2,200 Newton iterations, or 2.5 to 6 s, so a 50 mV run of 130 to 270 pulses takes 10 to 26 minutes, against the 10 minutes aimed at. The whole CI run took about 50 minutes on eight cores. Both are open items.
+A pulse costs about 1,300 to 2,200 Newton iterations. Run again at commit 924a9c2 with only a few runs sharing the machine, mismatch samples 1, 4 and 5 of regulation_50mv took 308, 454 and 376 s of analysis with the same figures, so the times above are inflated by the load of a whole sign-off run. The 50 mV run at ff_cold took 2,885 s for 177 pulses under load, and the whole CI run took about 50 minutes on eight cores, against 30. Both are open items.
 
 ## Use
 
