@@ -28,7 +28,7 @@ main: netlists
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the 30 mV stretch run is too long for CI; its result is recorded in the README
+# the 30 mV stretch run, too long for CI
 regulation-30mv: netlists
 	signoff sim benches/long.toml regulation_30mv --corner tt
 

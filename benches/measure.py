@@ -65,11 +65,6 @@ def crossings(time, values, direction):
     return found
 
 
-def edges(time, values, direction, level=None):
-    shifted = [value - (level if level is not None else 0.0) for value in values]
-    return crossings(time, shifted, direction)
-
-
 def logic(waves, name, supply='v(vdd)'):
     """A logic signal referred to half its supply, so zero crossings are its edges."""
     signal = column(waves, name)
@@ -161,7 +156,7 @@ def regulation(waves):
     pfet_gate = [v - 0.5 * top for v, top in zip(column(waves, 'v(xdut.pg)'), vout)]
 
     # first burst, then the valleys that follow it
-    t_bias = first_after(edges(time, bias_ok, 1), time[0], 'rise of BIAS_OK')
+    t_bias = first_after(crossings(time, bias_ok, 1), time[0], 'rise of BIAS_OK')
     t_first = first_after(crossings(time, gate, 1), t_bias, 'on phase')
     rising, falling = transitions(time, enable)
     t_full = first_after(falling, t_first, 'fall of EN ending the first burst')
@@ -194,7 +189,7 @@ def regulation(waves):
     on_phases = [(a, b) for a, b in high_intervals(time, gate) if a >= t_first]
     figures['short_on'] = sum(1 for a, b in on_phases if b - a < SHORT_ON)
     figures['pfet_closures'] = pfet_closures(time, gate, pfet_gate, t_first)
-    figures['en_edges'] = most_within(sorted(t for t in edges(time, enable, 1) + edges(time, enable, -1)
+    figures['en_edges'] = most_within(sorted(t for t in crossings(time, enable, 1) + crossings(time, enable, -1)
                                              if t > t_first), CHATTER_WINDOW)
     figures['pulses'] = len(on_phases)
     figures['edge_step_ns'] = 1e9 * edge_step(time, gate, t_first)
@@ -237,7 +232,7 @@ def limit(waves):
     lx = column(waves, 'v(lx)')
     vout = column(waves, 'v(vout)')
     gate = logic(waves, 'v(xdut.ng)')
-    t_bias = first_after(edges(time, logic(waves, 'v(xdut.bias_ok)'), 1), time[0], 'rise of BIAS_OK')
+    t_bias = first_after(crossings(time, logic(waves, 'v(xdut.bias_ok)'), 1), time[0], 'rise of BIAS_OK')
     rises = [t for t in crossings(time, gate, 1) if t > t_bias]
     falls = crossings(time, gate, -1)
     above = [v - o - LX_MARGIN for v, o in zip(lx, vout)]
@@ -298,9 +293,9 @@ def hysteresis(waves):
     time = column(waves, 'time')
     vout = column(waves, 'v(vout)')
     enable = logic(waves, 'v(en)')
-    settled = first_after(edges(time, logic(waves, 'v(bias_ok)'), 1), time[0], 'rise of BIAS_OK')
-    falls = [t for t in edges(time, enable, -1) if t > settled]
-    rises = [t for t in edges(time, enable, 1) if t > settled]
+    settled = first_after(crossings(time, logic(waves, 'v(bias_ok)'), 1), time[0], 'rise of BIAS_OK')
+    falls = [t for t in crossings(time, enable, -1) if t > settled]
+    rises = [t for t in crossings(time, enable, 1) if t > settled]
     if not falls or not rises:
         raise WaveError('EN did not fall and rise again on the ramp')
     high = value_at(time, vout, falls[0])

@@ -106,7 +106,7 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed. |
 | `make test` | Netlists every cell, runs the tests of the measure script, and runs the review benches at tt beside `signoff run` over every row, corner and mismatch sample, then prints the open items. This is the test command. |
 
-`bash .ci/run` installs the Debian packages that the project uses, makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`. Longer runs are make targets outside CI, with their results recorded below: `make convergence` (the convergence run), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners).
+`bash .ci/run` installs the Debian packages that the project uses, makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners). The last two have not been run on this design.
 
 The schematics in `xschem/` are the sources, drawn and edited by hand.
 
