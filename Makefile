@@ -7,7 +7,7 @@ CORNER ?= tt
 # benches with no row of their own, printed on every run
 REVIEW_BENCHES := starved empty zcd clc
 
-.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv crossed convergence
+.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv crossed convergence model model-tb
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -23,6 +23,16 @@ build/%.spice: xschem/%.sch
 # the converter at 100 mV and 50 uA, printing valley and efficiency
 main: netlists
 	signoff sim $(CONFIG) efficiency_100mv --corner $(CORNER)
+
+# the model with its parameters from the block decks, against the transistor efficiency at 100 mV and 50 uA
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the model's own testbench with its default parameters, the architecture's budgets
+model-tb:
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-ZERODLY -Wno-PINCONNECTEMPTY --top-module calb_model_tb \
+	  --Mdir build/model -o calb_model_tb model/calb_model.sv model/calb_model_tb.sv
+	build/model/calb_model_tb
 
 # one bench at one corner while designing: make bench BENCH=idle CORNER=tt
 bench: netlists

@@ -30,24 +30,28 @@ rd damp 0 1k
 xdriver vdd_d vout_d 0 n_on p_on damp ng pg dg calb_driver
 xpower lx vout vin 0 ng pg dg cs 0 calb_power
 
-.control
-save v(ng) v(pg) v(p_on) v(n_on) i(vmvdd) i(vmvout)
-tran 1n 20u 0 2n
+* rail midpoint for logic levels
+vhalf half 0 {vdd/2}
 
-* one pulse from the rise of N_ON to its next rise, less the rest current
+.control
+save v(half) v(ng) v(pg) v(p_on) v(n_on) i(vmvdd) i(vmvout)
+tran 1n 20u 0 2n
+let level = mean(v(half))
+
+* one whole pulse, from the fall of N_ON to its next fall, less the rest current
 meas tran i_rest_vdd avg i(vmvdd) from=16u to=20u
 meas tran i_rest_vout avg i(vmvout) from=16u to=20u
-meas tran q_vdd integ i(vmvdd) from=11.99u to=13.32u
-meas tran q_vout integ i(vmvout) from=11.99u to=13.32u
+meas tran q_vdd integ i(vmvdd) from=12.99u to=14.31u
+meas tran q_vout integ i(vmvout) from=12.99u to=14.31u
 
 * pfet closing and nfet opening delays from the commands
-meas tran p_on_up when v(p_on)={vdd/2} rise=1 td=13u
+meas tran p_on_up when v(p_on)=$&level rise=1 td=13u
 meas tran pg_half when v(pg)=0.6 fall=1 td=13u
-meas tran n_on_down when v(n_on)={vdd/2} fall=1 td=12.9u
-meas tran ng_half when v(ng)={vdd/2} fall=1 td=12.9u
+meas tran n_on_down when v(n_on)=$&level fall=1 td=12.9u
+meas tran ng_half when v(ng)=$&level fall=1 td=12.9u
 
-let q_gate_vdd = 1e12*(q_vdd - i_rest_vdd*1.33u)
-let q_gate_vout = 1e12*(q_vout - i_rest_vout*1.33u)
+let q_gate_vdd = 1e12*(q_vdd - i_rest_vdd*1.32u)
+let q_gate_vout = 1e12*(q_vout - i_rest_vout*1.32u)
 let pg_delay = 1e9*(pg_half - p_on_up)
 let ng_delay = 1e9*(ng_half - n_on_down)
 echo "q_gate_vdd = $&q_gate_vdd"

@@ -19,13 +19,17 @@ rref refs vref 10k
 xfbc vdd 0 ib_fbc fb vref en calb_fbc
 cen en 0 3f
 
-.control
-save v(vout) v(en)
-tran 0.1u 420u
+* rail midpoint for logic levels
+vhalf half 0 {vdd/2}
 
-meas tran v_high_slow find v(vout) when v(en)={vdd/2} fall=1 td=60u
-meas tran v_low find v(vout) when v(en)={vdd/2} rise=1 td=240u
-meas tran v_high_fast find v(vout) when v(en)={vdd/2} fall=1 td=400u
+.control
+save v(half) v(vout) v(en)
+tran 0.1u 420u
+let level = mean(v(half))
+
+meas tran v_high_slow find v(vout) when v(en)=$&level fall=1 td=60u
+meas tran v_low find v(vout) when v(en)=$&level rise=1 td=240u
+meas tran v_high_fast find v(vout) when v(en)=$&level fall=1 td=400u
 
 * the fast ramp crosses later by its extra slope times the delay
 let fbc_delay = 1e6*(v_high_fast - v_high_slow)/(2e3 - 0.2e3)

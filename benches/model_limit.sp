@@ -22,24 +22,29 @@ rclc clcs clc_on 1k
 con clc_on 0 5f
 
 * inductor current into lx at 2 and 10 mA/us, back to zero before the nfet opens
-ilx 0 lx pwl(0 0 25u 0 55u 60m 55.5u 0 61u 0 67u 60m 67.5u 0)
+ilx 0 lxa pwl(0 0 25u 0 55u 60m 55.5u 0 61u 0 67u 60m 67.5u 0)
+vmlx lxa lx 0
 
 xdriver vdd vout 0 n_on p_on damp ng pg dg calb_driver
 xpower lx vout vin 0 ng pg dg cs csn calb_power
 xclc vdd 0 ib_clc cs csn clc_on ilim calb_clc
 cilim ilim 0 5f
 
+* rail midpoint for logic levels
+vhalf half 0 {vdd/2}
+
 .control
-save v(ilim) i(vrail) i(ilx)
+save v(half) v(ilim) i(vrail) i(vmlx)
 tran 2n 68u 0 5n
+let level = mean(v(half))
 
 let irail = -i(vrail)
 
 * current at the trip on each ramp
-meas tran t_slow when v(ilim)={vdd/2} rise=1 td=25u
-meas tran t_fast when v(ilim)={vdd/2} rise=1 td=61u
-meas tran i_slow find i(ilx) at=$&t_slow
-meas tran i_fast find i(ilx) at=$&t_fast
+meas tran t_slow when v(ilim)=$&level rise=1 td=25u
+meas tran t_fast when v(ilim)=$&level rise=1 td=61u
+meas tran i_slow find i(vmlx) at=$&t_slow
+meas tran i_fast find i(vmlx) at=$&t_fast
 
 * rail current with the comparator enabled and disabled, both before the trip
 meas tran i_enabled avg irail from=26u to=30u

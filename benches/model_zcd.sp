@@ -27,18 +27,22 @@ x1 vdd 0 ib_zcd lx vout arm zc lxhi calb_zcd
 czc zc 0 5f
 clxhi lxhi 0 5f
 
+* rail midpoint for logic levels
+vhalf half 0 {vdd/2}
+
 .control
-save v(lx) v(vout) v(zc) v(lxhi) i(vmo)
+save v(half) v(lx) v(vout) v(zc) v(lxhi) i(vmo)
 tran 1n 37u 0 2n
+let level = mean(v(half))
 let dlx = v(lx) - v(vout)
 
 * zc against the zero crossing on each ramp; negative is early
 meas tran x40 when dlx=0 fall=1 td=23u
-meas tran z40 when v(zc)={vdd/2} rise=1 td=23u
+meas tran z40 when v(zc)=$&level rise=1 td=23u
 meas tran x80 when dlx=0 fall=1 td=33u
-meas tran z80 when v(zc)={vdd/2} rise=1 td=33u
+meas tran z80 when v(zc)=$&level rise=1 td=33u
 meas tran up when dlx=0 rise=1 td=20.5u
-meas tran hi when v(lxhi)={vdd/2} rise=1 td=20.5u
+meas tran hi when v(lxhi)=$&level rise=1 td=20.5u
 
 * output current armed with lx above the output, and disarmed
 meas tran i_armed avg i(vmo) from=22u to=22.9u

@@ -144,6 +144,7 @@ module calb_model (
     real r, duration;
     r = r_source + r_dcr + 2 * r_metal + r_nfet;
     duration = shorter(reach(current, vin, r, i_limit) + t_limit, t_on);
+    if (duration < 0) duration = 0;
     e_rail += vdd * (q_rail + i_clc * duration);
     conduct(vin, r, duration, 1'b0);
   endtask
