@@ -71,3 +71,10 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
 - **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
 - **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
+
+## Real-number model
+
+- **Model 4.8 points above the transistors.** The first model bench at tt read 74.65 % for the model against 69.86 % for the transistors at 100 mV and 50 uA, against 3 points allowed. In the transistor waveforms of that run, the last pulse of each burst starts its off phase with EN already low, and the pfet never closes in that off phase. The body diode then carries the whole off phase, about 230 ns at 18 mA, which costs 3.45 % of the input over the regulation cycle (2 of 51 pulses in the run, one in each burst). The model closes the pfet in every off phase. Not fixed yet. The steering latch's behaviour after a falling EN must first be measured by a block deck before the model can carry it.
+- **Logic levels in command-bench decks.** `{vdd/2}` in a `.control` measure is left as it is by ngspice and fails with 'RHS invalid', because only signoff's own deck benches get their braces replaced. The model decks take the level from a `vhalf` source and `mean(v(half))`.
+- **Current of a current source.** `i(ilx)` of a current source is no vector in ngspice. The limit deck feeds the ramp through a zero-volt ammeter.
+- **Driver charge window.** A window that ended as P_ON fell read 0.33 pC from VOUT, because the PG stage draws its charge when PG is pulled back up to VOUT. The window now runs over one whole pulse, from a fall of N_ON to its next fall, and reads 15.7 pC.
