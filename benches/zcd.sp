@@ -1,61 +1,86 @@
 calb_zcd zero-current comparator block bench
 
-* rail, bias and output
+* rail and bias
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
 csup vdd 0 100n
-ibias vdd ib 100n
+xbias vdd 0 ib_fbc ib_clc ib_bias ib_osc bias_ok calb_bias
+rfbc ib_fbc 0 1meg
+rclc ib_clc 0 1meg
+rosc vdd ib_osc 1meg
+
+* output
 vo vos 0 1.2
 ro vos vout 0.1
 co vout 0 100n
 
-* lx behind the closed pfet; edges on arm and lx
+* lx behind the closed pfet, arm from the steering latch
+* events start 50 us late so that the bias has settled
 vlx lxs 0 pwl(0 0
-+ 21u 0 21.001u 1.7 21.2u 1.25 23u 1.25 24.75u 1.18 26u 1.18 26.001u 0
-+ 31u 0 31.001u 1.7 31.2u 1.25 33u 1.25 33.875u 1.18 36u 1.18 36.001u 0
-+ 41u 0 41.05u 1.22 42u 1.22 72u 1.19 73u 1.19 73.001u 0
-+ 80u 0.01 80.001u 1.85 80.004u 1.255 81.104u 1.2 81.504u 1.18 82u 1.18 82.001u 0)
++ 71u 0 71.001u 1.7 71.2u 1.25 73u 1.25 74.75u 1.18 76u 1.18 76.001u 0
++ 81u 0 81.001u 1.7 81.2u 1.25 83u 1.25 83.875u 1.18 86u 1.18 86.001u 0
++ 91u 0 91.05u 1.22 92u 1.22 122u 1.19 123u 1.19 123.001u 0
++ 130u 0.01 130.001u 1.85 130.004u 1.255 131.104u 1.2 131.504u 1.18 132u 1.18 132.001u 0)
 rlx lxs lx 1.5
 clx lx 0 5p
-varm arms 0 pwl(0 0 20u 0 20.002u {vdd} 26.5u {vdd} 26.502u 0 30u 0 30.002u {vdd} 36.5u {vdd} 36.502u 0 40u 0 40.002u {vdd} 73.5u {vdd} 73.502u 0 80u 0 80.001u {vdd} 82u {vdd} 82.002u 0)
+varm arms 0 pwl(0 0 70u 0 70.002u {vdd} 76.5u {vdd} 76.502u 0 80u 0 80.002u {vdd} 86.5u {vdd} 86.502u 0 90u 0 90.002u {vdd} 123.5u {vdd} 123.502u 0 130u 0 130.001u {vdd} 132u {vdd} 132.002u 0)
 rarm arms arm 1k
 carm arm 0 5f
 
-x1 vdd 0 ib lx vout arm zc lxhi calb_zcd
+* zero-volt sources read the block's own rail and bias currents
+vizd vdd vddz 0
+viib ib_bias ib 0
+x1 vddz 0 ib lx vout arm zc lxhi calb_zcd
 czc zc 0 5f
 clxhi lxhi 0 5f
 
 .control
 set num_threads=1
-tran 1n 83u
+save v(vdd) v(lx) v(vout) v(arm) v(zc) v(lxhi) i(vizd) i(vo) i(viib)
+tran 1n 133u
 let dlx = v(lx) - v(vout)
 
+* logic threshold at half the settled rail
+meas tran vrail find v(vdd) at=60u
+
 * fast rising edge
-meas tran tup when dlx=0 rise=1 td=20.5u
-meas tran thi when v(lxhi)={vdd/2} rise=1 td=20.5u
+meas tran tup when dlx=0 rise=1 td=70.5u
+meas tran thi when v(lxhi)={vrail/2} rise=1 td=70.5u
 
 * falling ramps at 40 and 80 mV/us
-meas tran x40 when dlx=0 fall=1 td=23u
-meas tran z40 when v(zc)={vdd/2} rise=1 td=23u
-meas tran x80 when dlx=0 fall=1 td=33u
-meas tran z80 when v(zc)={vdd/2} rise=1 td=33u
+meas tran x40 when dlx=0 fall=1 td=73u
+meas tran z40 when v(zc)={vrail/2} rise=1 td=73u
+meas tran x80 when dlx=0 fall=1 td=83u
+meas tran z80 when v(zc)={vrail/2} rise=1 td=83u
 
 * zc and lxhi never high together
 let both = (v(zc) + v(lxhi) - abs(v(zc) - v(lxhi)))/2
-meas tran overlap max both from=20u to=83u
+meas tran overlap max both from=70u to=133u
 
 * slow ramp at 1 mV/us
-meas tran offs find dlx when v(zc)={vdd/2} rise=1 td=42u
+meas tran offs find dlx when v(zc)={vrail/2} rise=1 td=92u
 
 * arm as lx jumps to vout + 0.65 V and settles at vout + 55 mV
-meas tran tlate when dlx=0.01 fall=1 td=80.1u
-meas tran false_zc max v(zc) from=80.001u to=tlate
+meas tran tlate when dlx=0.01 fall=1 td=130.1u
+meas tran false_zc max v(zc) from=130.001u to=tlate
+
+* block currents, disarmed with lx low and armed with lx above vout
+meas tran ib_avg avg i(viib) from=60u to=69u
+meas tran rail_idle avg i(vizd) from=60u to=69u
+meas tran vout_idle avg i(vo) from=60u to=69u
+meas tran rail_armed avg i(vizd) from=72u to=73u
+meas tran vout_armed avg i(vo) from=72u to=73u
 
 * a failed measure leaves its figure empty
 let lxhi_delay = (thi - tup)*1e9
 let delay_40 = (z40 - x40)*1e9
 let delay_80 = (z80 - x80)*1e9
 let offset = offs*1e3
+let ib_na = ib_avg*1e9
+let rail_idle_ua = rail_idle*1e6
+let vout_idle_ua = -vout_idle*1e6
+let rail_armed_ua = rail_armed*1e6
+let vout_armed_ua = -vout_armed*1e6
 
 echo "delay_40 = $&delay_40"
 echo "delay_80 = $&delay_80"
@@ -63,5 +88,10 @@ echo "offset = $&offset"
 echo "lxhi_delay = $&lxhi_delay"
 echo "overlap = $&overlap"
 echo "false_zc = $&false_zc"
+echo "ib_na = $&ib_na"
+echo "rail_idle_ua = $&rail_idle_ua"
+echo "vout_idle_ua = $&vout_idle_ua"
+echo "rail_armed_ua = $&rail_armed_ua"
+echo "vout_armed_ua = $&vout_armed_ua"
 .endc
 .end
