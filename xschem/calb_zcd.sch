@@ -18,7 +18,8 @@ T {5 units, 0.5 uA} 240 20 0 0 0.2 0.2 {}
 T {replica at the armed density} 240 -250 0 0 0.2 0.2 {}
 T {holds PG against VOUT} 380 -110 0 0 0.2 0.2 {}
 T {lvt W=120 L=1 pair for offset} 640 -270 0 0 0.2 0.2 {}
-T {closes the diode while armed} 640 -110 0 0 0.2 0.2 {}
+T {transmission gate closes the diode while armed;} 720 -120 0 0 0.2 0.2 {}
+T {either half alone starves at one ss corner} 720 -100 0 0 0.2 0.2 {}
 T {110 units} 640 150 0 0 0.2 0.2 {}
 T {n-well on VOUT, not LX:} 840 -270 0 0 0.2 0.2 {}
 T {a well on LX couples each LX edge into PG} 840 -250 0 0 0.2 0.2 {}
@@ -41,6 +42,8 @@ N 300 -140 360 -140 {lab=PG}
 N 620 -170 620 -150 {lab=PD}
 N 620 -150 620 -130 {lab=PD}
 N 620 -70 620 -40 {lab=PG}
+N 620 -130 700 -130 {lab=PD}
+N 620 -70 700 -70 {lab=PG}
 N 620 -40 620 -10 {lab=PG}
 N 620 -40 540 -40 {lab=PG}
 N 540 -40 540 -200 {lab=PG}
@@ -140,9 +143,12 @@ C {devices/lab_pin.sym} 360 -80 0 1 {name=l9 lab=VOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M4 L=1 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l10 lab=VOUT}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l11 lab=VOUT}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l12 lab=ARM}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l13 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M5 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l12 lab=ARMB}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l13 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -100 0 0 {name=l133 lab=ARM}
+C {devices/lab_pin.sym} 700 -100 0 1 {name=l134 lab=VSS}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l132 lab=PD}
 C {devices/lab_pin.sym} 540 -40 0 0 {name=l14 lab=PG}
 C {sky130_fd_pr/nfet_01v8.sym} 600 20 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
