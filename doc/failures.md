@@ -71,3 +71,12 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
 - **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
 - **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
+
+## Zero-current comparator rework
+
+- **No headroom with a standard-threshold pair.** A pfet_01v8 input pair at W = 120 L = 1 needed about 1.0 V of source-gate voltage at 10 uA, so PG sat near 0.2 V at tt and left the sinks and their switches no room. The pair is pfet_01v8_lvt again, with the same device as replica.
+- **LX edges coupled into PG through the input well.** With the input pfet's n-well on LX, its whole gate area coupled to LX, and the 1.85 V step at ARM lifted PG by about 0.25 V. The input device then stayed starved for about 30 ns after LX had settled at VOUT + 55 mV, and ZC rose falsely to the rail (tt). The well now sits on VOUT, where the gate-to-well capacitance holds PG instead, and false_zc reads under 1 mV at every corner.
+- **Ringing of the reference diode.** With the armed sink on the drain side of the diode switch, the switch resistance and the PG capacitance formed a second pole, and PG undershot its armed level by about 85 mV after an LX step. The sink now draws from PG, so the switch only carries the diode current.
+- **Diode switch starved at one ss corner.** An nfet alone, source at PG near 0.75 V, lost its drive to body effect at ss_hot, the reference pfet fell into triode and the comparator never tripped on the slow ramp (offset read -1200 mV). An lvt pfet alone left 0.23 to 0.27 V across it at ss_cold, where PD sits near 0.78 V, and the offset fell to 3.3 mV with a 44 ns delay on the 80 mV/us ramp. The diode is now closed by a transmission gate.
+- **Output stage leakage.** Output pfets of W = 2 L = 0.15 leaked 0.39 uA from the rail at ff_hot while disarmed. At L = 0.25 and W = 1 the block draws under 0.001 uA from the rail there.
+- **Threshold lost with a save list.** The block testbench took its logic threshold as `{vdd/2}` in the control block, which reads the vector of node vdd. Once the testbench saved only the nodes it measures, that vector was gone and every timing measure failed. The threshold is now half the rail measured at 60 us.
