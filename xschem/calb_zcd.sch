@@ -18,11 +18,11 @@ T {5 units, 0.5 uA} 240 20 0 0 0.2 0.2 {}
 T {replica at the armed density} 240 -250 0 0 0.2 0.2 {}
 T {holds PG against VOUT} 380 -110 0 0 0.2 0.2 {}
 T {lvt W=120 L=1 pair for offset} 640 -270 0 0 0.2 0.2 {}
-T {transmission gate closes the diode while armed;} 500 210 0 0 0.2 0.2 {}
+T {transmission gate closes the diode while armed} 500 210 0 0 0.2 0.2 {}
 T {either half alone starves at one ss corner} 500 230 0 0 0.2 0.2 {}
 T {110 units} 640 150 0 0 0.2 0.2 {}
-T {n-well on VOUT, not LX:} 840 -270 0 0 0.2 0.2 {}
-T {a well on LX couples each LX edge into PG} 840 -250 0 0 0.2 0.2 {}
+T {n-well on VOUT, since a well on LX} 840 -270 0 0 0.2 0.2 {}
+T {couples each LX edge into PG} 840 -250 0 0 0.2 0.2 {}
 T {129 against 110 units trips about 5 mV early} 840 190 0 0 0.2 0.2 {}
 T {one unit keeps DN low while disarmed} 840 80 0 0 0.2 0.2 {}
 T {high threshold for speed} 1140 60 0 0 0.2 0.2 {}
