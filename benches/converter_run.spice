@@ -5,14 +5,15 @@
 .tran 1u {tstop} 0 {maxstep}
 
 * EN as the bench sees it: a 3 us filter drops glitches shorter than measure.py's 2 us chatter
-* window, and a matched ideal line holds it back 25 us, so the run ends once the pulse after the
-* last counted valley has lifted the output
+* window, and a second 36 us stage crosses half the rail about 25 us after EN has risen, so the run
+* ends once the pulse after the last counted valley has lifted the output. Picofarad capacitors
+* keep the truncation error of these bench nodes below chgtol, so they add no solver steps; an
+* ideal delay line here tripled the run time.
 bwatch en_raw 0 v = v(xdut.en)
-rwatch en_raw en_watch 3k
-cwatch en_watch 0 1n
-ewatch en_line 0 en_watch 0 1
-twatch en_line 0 en_late 0 z0=1k td=25u
-rlate en_late 0 1k
+rwatch en_raw en_watch 3meg
+cwatch en_watch 0 1p
+rdelay en_watch en_late 36meg
+cdelay en_late 0 1p
 
 * one rise for the first burst, then one for each valley; autostop ends the run there
 .meas tran t_stop when v(en_late)={vdd/2} rise={valleys + 1}
