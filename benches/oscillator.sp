@@ -23,14 +23,17 @@ cpon p_on 0 20f
 cdamp damp 0 5f
 
 * step control
-* these square waves on spare nodes set a breakpoint every 2.5 ns while run_off is high or the on detector starts to fall in the on phase
+* these square waves on spare nodes set a breakpoint every 2.5 ns while run_off is high, while the steering latch blanks the start of an on phase, or while the on detector starts to fall
 * a coarse step across the detector decision can leave the off detector latched, which ends the next off phase within a few nanoseconds
+* a coarse step across the blanking edge, about 70 ns into an on phase, flipped the phase latch with no input and ended that on phase early
 astep run_off step step_clock
 .model step_clock square(cntl_array=[0 0.6 1.2 2.2] freq_array=[1e4 1e4 1e8 1e8] out_low=0 out_high=1 duty_cycle=0.5 rise_time=2.5n fall_time=2.5n)
 rstep step 0 1meg
 astep_on %vd(run_on xosc.don) step_on step_clock_on
 .model step_clock_on square(cntl_array=[0 0.3 0.4 2.2] freq_array=[1e4 1e4 1e8 1e8] out_low=0 out_high=1 duty_cycle=0.5 rise_time=2.5n fall_time=2.5n)
 rstep_on step_on 0 1meg
+astep_blank %vd(run_on xsteer.blank_done) step_blank step_clock_on
+rstep_blank step_blank 0 1meg
 
 * cycle counter
 * counts run_on rises after bias_ok and ends the run at the sixth, which is past the last measured cycle at every corner

@@ -79,3 +79,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Logic levels in command-bench decks.** `{vdd/2}` in a `.control` measure is left as it is by ngspice and fails with 'RHS invalid', because only signoff's own deck benches get their braces replaced. The model decks take the level from a `vhalf` source and `mean(v(half))`.
 - **Current of a current source.** `i(ilx)` of a current source is no vector in ngspice. The limit deck feeds the ramp through a zero-volt ammeter.
 - **Driver charge window.** A window that ended as P_ON fell read 0.33 pC from VOUT, because the PG stage draws its charge when PG is pulled back up to VOUT. The window now runs over one whole pulse, from a fall of N_ON to its next fall, and reads 15.7 pC.
+
+## Oscillator bench
+
+- **Sample 18 cut short by the solver.** Mismatch sample 18 of the oscillator bench read T_ON/T_OFF = 39.97 because one of its three measured on phases lasted 60 ns instead of 7.69 us. No input of the steering latch moved: in one 0.48 ns step, about 60 ns into the on phase while the blanking inverter of calb_steer was switching between coarse steps of 3 to 6 ns, the phase latch fell to the off state. With a 1 ns step limit the same sample reads 59.68 with all three on phases at 7.69 us, so the circuit holds. The bench now also sets breakpoints every 2.5 ns from the start of each on phase until the blanking edge, and the 20 samples at tt read 53.92 to 59.68 (nominal 56.47).
