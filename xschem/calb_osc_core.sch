@@ -555,56 +555,3 @@ N 7580 300 7580 400 {lab=DPFETB}
 N 7620 330 7620 370 {lab=DONE_PFET}
 N 7620 350 7680 350 {lab=DONE_PFET}
 C {devices/lab_pin.sym} 7680 350 2 0 {name=l648 lab=DONE_PFET}
-T {wire loads} -400 760 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} -400 900 0 0 {name=l800 lab=IB}
-C {devices/parax_cap.sym} -400 910 0 0 {name=Cw1 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} -250 900 0 0 {name=l801 lab=SD}
-C {devices/parax_cap.sym} -250 910 0 0 {name=Cw2 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} -100 900 0 0 {name=l802 lab=RUNB_ON}
-C {devices/parax_cap.sym} -100 910 0 0 {name=Cw3 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 50 900 0 0 {name=l803 lab=SON}
-C {devices/parax_cap.sym} 50 910 0 0 {name=Cw4 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 200 900 0 0 {name=l804 lab=TON}
-C {devices/parax_cap.sym} 200 910 0 0 {name=Cw5 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 350 900 0 0 {name=l805 lab=DON}
-C {devices/parax_cap.sym} 350 910 0 0 {name=Cw6 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l806 lab=DONA}
-C {devices/parax_cap.sym} 500 910 0 0 {name=Cw7 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 650 900 0 0 {name=l807 lab=DONB}
-C {devices/parax_cap.sym} 650 910 0 0 {name=Cw8 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 800 900 0 0 {name=l808 lab=DONF}
-C {devices/parax_cap.sym} 800 910 0 0 {name=Cw9 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 950 900 0 0 {name=l809 lab=DONE_ON}
-C {devices/parax_cap.sym} 950 910 0 0 {name=Cw10 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1100 900 0 0 {name=l810 lab=RUNB_OFF}
-C {devices/parax_cap.sym} 1100 910 0 0 {name=Cw11 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1250 900 0 0 {name=l811 lab=SOFF}
-C {devices/parax_cap.sym} 1250 910 0 0 {name=Cw12 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1400 900 0 0 {name=l812 lab=TOFF}
-C {devices/parax_cap.sym} 1400 910 0 0 {name=Cw13 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1550 900 0 0 {name=l813 lab=DOFF}
-C {devices/parax_cap.sym} 1550 910 0 0 {name=Cw14 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1700 900 0 0 {name=l814 lab=DOFFA}
-C {devices/parax_cap.sym} 1700 910 0 0 {name=Cw15 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1850 900 0 0 {name=l815 lab=DOFFB}
-C {devices/parax_cap.sym} 1850 910 0 0 {name=Cw16 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2000 900 0 0 {name=l816 lab=DOFFF}
-C {devices/parax_cap.sym} 2000 910 0 0 {name=Cw17 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2150 900 0 0 {name=l817 lab=DONE_OFF}
-C {devices/parax_cap.sym} 2150 910 0 0 {name=Cw18 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2300 900 0 0 {name=l818 lab=RUNB_PFET}
-C {devices/parax_cap.sym} 2300 910 0 0 {name=Cw19 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2450 900 0 0 {name=l819 lab=SPFET}
-C {devices/parax_cap.sym} 2450 910 0 0 {name=Cw20 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2600 900 0 0 {name=l820 lab=TPFET}
-C {devices/parax_cap.sym} 2600 910 0 0 {name=Cw21 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 2750 900 0 0 {name=l821 lab=DPFET}
-C {devices/parax_cap.sym} 2750 910 0 0 {name=Cw22 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2900 900 0 0 {name=l822 lab=DPFETA}
-C {devices/parax_cap.sym} 2900 910 0 0 {name=Cw23 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 3050 900 0 0 {name=l823 lab=DPFETB}
-C {devices/parax_cap.sym} 3050 910 0 0 {name=Cw24 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 3200 900 0 0 {name=l824 lab=DPFETF}
-C {devices/parax_cap.sym} 3200 910 0 0 {name=Cw25 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 3350 900 0 0 {name=l825 lab=DONE_PFET}
-C {devices/parax_cap.sym} 3350 910 0 0 {name=Cw26 gnd=VSS value=2f m=1}
