@@ -7,7 +7,7 @@ CORNER ?= tt
 # benches with no row of their own, printed on every run
 REVIEW_BENCHES := starved empty zcd clc
 
-.PHONY: all netlists main bench signoff review unit test lock clean regulation-30mv crossed convergence model model-tb
+.PHONY: all netlists layout main bench signoff review unit test lock clean regulation-30mv crossed convergence model model-tb
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -19,6 +19,14 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build "$(HOME)/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build $*.sch > ../build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/$*.xschem.log; exit 1; }
+
+# the oscillator core's layout from Magic's device generators; magic exits 0 on a script error, so the GDS is checked
+layout: build/layout/calb_osc_core.gds
+
+build/layout/calb_osc_core.gds: layout/calb_osc_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/calb_osc_core.tcl > build/layout.log 2>&1
+	@test -s $@ || { echo "no layout of calb_osc_core"; tail -20 build/layout.log; exit 1; }
 
 # the converter at 100 mV and 50 uA, printing valley and efficiency
 main: netlists

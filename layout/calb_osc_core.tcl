@@ -276,8 +276,15 @@ proc strap {net r cols} {
 }
 strap TPFET 0 {0 1 2 3 4 5 6}
 strap TON 1 {1 2 3 4 5}
-strap TOFF 3 {3}
 strap TON 5 {1 2 3 4 5}
+
+# C_OFF leaves on metal4 down the free lane left of its column, which passes beside the plates and over none
+lassign [unitcentre 3 3] xc yc
+set lanex [expr {$xc - 10.06}]
+set laney [expr {$capy0 - 1.5}]
+rect metal4 [expr {$lanex - 0.4}] [expr {$yc - 0.4}] [expr {$xc - 8.9}] [expr {$yc + 0.4}]
+rect metal4 [expr {$lanex - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$yc + 0.4}]
+rect metal4 [expr {$trunkx(TOFF) - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$laney + 0.4}]
 
 # capacitor nets: trunk top, via3 and via4, metal5 up to the strap
 set stacky [expr {$rowstop + 2.0}]
@@ -285,10 +292,14 @@ foreach net $capnets {
     set x $trunkx($net)
     lappend trunky($net) $stacky
     via 3 $x $stacky
+    if {$net eq "TOFF"} {
+        rect metal4 [expr {$x - 0.4}] $stacky [expr {$x + 0.4}] $laney
+        continue
+    }
     rect metal4 [expr {$x - 0.8}] $stacky [expr {$x + 0.8}] [expr {$stacky + 2.5}]
     via 4 $x [expr {$stacky + 2.5}]
 }
-foreach {net r} {TPFET 0 TON 1 TOFF 3} {
+foreach {net r} {TPFET 0 TON 1} {
     lassign [unitcentre $r 0] xc yc
     rect metal5 [expr {$trunkx($net) - 1.0}] [expr {$stacky + 2.5}] [expr {$trunkx($net) + 1.0}] [expr {$yc + 1.0}]
 }
