@@ -111,31 +111,20 @@ foreach letter $pattern {
 lappend mirror {MEND2 pfet_01v8_lvt 4 2 VDD VDD VDD}
 lappend rows [list pfet $mirror]
 
-# trunks: one vertical metal3 line a net, left of the rows
-set nets {VDD VSS IB SD RUN_ON RUNB_ON SON TON DON DONA DONF DONB DONE_ON
-    RUN_OFF RUNB_OFF SOFF TOFF DOFF DOFFA DOFFF DOFFB DONE_OFF
-    RUN_PFET RUNB_PFET SPFET TPFET DPFET DPFETA DPFETF DPFETB DONE_PFET}
-set capnets {TPFET TON TOFF}
-set rowleft 0.0
-set pitch 0.9
-set k 0
-foreach net $nets {
-    if {[lsearch $capnets $net] >= 0} continue
-    set trunkx($net) [expr {$rowleft - 2.0 - $k * 1.0}]
-    incr k
-}
-set capleft [expr {$rowleft - 2.0 - $k * 1.0 - 3.0}]
-set j 0
-foreach net $capnets {
-    set trunkx($net) [expr {$capleft - $j * 4.0}]
-    incr j
-}
-foreach net $nets { set trunky($net) {} }
-
 # rows, each with its gate tracks below and its drain, source and body tracks above
+set pitch 0.9
 proc terminal {channel net x y} {
     upvar #0 taps taps
     lappend taps($channel) [list $net $x $y]
+}
+
+# rows end flush at the trunks, so the narrow rows get short tracks
+set widest 0.0
+foreach row $rows {
+    set width 0.0
+    foreach d [lindex $row 1] { set width [expr {$width + [lindex $d 3] + 1.96}] }
+    set rowwidth([lsearch -exact $rows $row]) $width
+    set widest [expr {max($widest, $width)}]
 }
 
 set y 0.0
@@ -170,7 +159,7 @@ foreach row $rows {
     set taps($gatechannel) {}
     set taps($sdchannel) {}
 
-    set x $rowleft
+    set x [expr {$widest - $rowwidth([lsearch -exact $rows $row])}]
     foreach d $devices {
         lassign $d name model w l drain gate source
         set p [expr {$kind eq "pfet"}]
@@ -196,6 +185,27 @@ foreach row $rows {
 }
 set rowstop $y
 
+# trunks right of the rows: one vertical metal3 line a net, then the capacitor nets, then VSS beside the array
+set nets {VDD IB SD RUN_ON RUNB_ON SON DON DONA DONF DONB DONE_ON
+    RUN_OFF RUNB_OFF SOFF DOFF DOFFA DOFFF DOFFB DONE_OFF
+    RUN_PFET RUNB_PFET SPFET DPFET DPFETA DPFETF DPFETB DONE_PFET}
+set capnets {TPFET TON TOFF}
+set rowsright 0.0
+foreach ch [array names rowright] { set rowsright [expr {max($rowsright, $rowright($ch))}] }
+set x [expr {$rowsright + 2.0}]
+foreach net $nets {
+    set trunkx($net) $x
+    set x [expr {$x + 1.0}]
+}
+set x [expr {$x + 2.0}]
+foreach net $capnets {
+    set trunkx($net) $x
+    set x [expr {$x + 4.0}]
+}
+set trunkx(VSS) $x
+lappend nets VSS {*}$capnets
+foreach net $nets { set trunky($net) {} }
+
 # stubs on metal1, tracks on metal2, a via2 onto each trunk
 foreach ch [array names taps] {
     array unset reach
@@ -204,22 +214,44 @@ foreach ch [array names taps] {
         set yy $tracky($ch,$net)
         rect metal1 [expr {$x - 0.115}] [expr {min($ty, $yy)}] [expr {$x + 0.115}] [expr {max($ty, $yy)}]
         via 1 $x $yy
-        if {![info exists reach($net)] || $x > $reach($net)} { set reach($net) $x }
+        if {![info exists reach($net)] || $x < $reach($net)} { set reach($net) $x }
     }
     foreach net [array names reach] {
         set yy $tracky($ch,$net)
-        rect metal2 [expr {$trunkx($net) - 0.22}] [expr {$yy - 0.15}] [expr {$reach($net) + 0.2}] [expr {$yy + 0.15}]
+        rect metal2 [expr {$reach($net) - 0.2}] [expr {$yy - 0.15}] [expr {$trunkx($net) + 0.22}] [expr {$yy + 0.15}]
         via 2 $trunkx($net) $yy
         lappend trunky($net) $yy
     }
-    array unset reach
 }
 
-# capacitor array: 5 x 5 core with C_OFF in the centre, ring of dummies and the pfet timer's units
+# IB bypass units below the array; their bars run under the trunks below the lowest track
 set pitchx 20.5
 set pitchy 19.0
-set capx0 [expr {$capleft + 3.0}]
-set capy0 [expr {$rowstop + 8.0}]
+set capx0 [expr {$trunkx(VSS) + 3.0}]
+set bypassy 10.0
+set capy0 [expr {$bypassy + 8.7 + 4.0}]
+set xc [expr {$capx0 + 9.43}]
+foreach name {CB1 CB2} {
+    set yc $bypassy
+    box [ongrid [expr {$xc - 9.43}]]um [ongrid [expr {$yc - 8.7}]]um [ongrid [expr {$xc - 9.43}]]um [ongrid [expr {$yc - 8.7}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 17 l 17 nx 1 ny 1
+    rect metal3 [expr {$xc - 8.0}] [expr {$yc - 12.8}] [expr {$xc - 6.0}] [expr {$yc - 8.6}]
+    via 2 [expr {$xc - 7.0}] [expr {$yc - 12.5}]
+    rect metal4 [expr {$xc - 1.0}] [expr {$yc - 11.4}] [expr {$xc + 1.0}] [expr {$yc - 8.0}]
+    via 3 $xc [expr {$yc - 11.0}]
+    rect metal3 [expr {$xc - 0.25}] [expr {$yc - 11.25}] [expr {$xc + 1.75}] [expr {$yc - 10.75}]
+    via 2 [expr {$xc + 1.5}] [expr {$yc - 11.0}]
+    set last $xc
+    set xc [expr {$xc + 22.0}]
+}
+rect metal2 [expr {$trunkx(IB) - 0.2}] [expr {$bypassy - 12.65}] [expr {$last - 6.8}] [expr {$bypassy - 12.35}]
+via 2 $trunkx(IB) [expr {$bypassy - 12.5}]
+lappend trunky(IB) [expr {$bypassy - 12.5}]
+rect metal2 [expr {$trunkx(VDD) - 0.2}] [expr {$bypassy - 11.15}] [expr {$last + 1.7}] [expr {$bypassy - 10.85}]
+via 2 $trunkx(VDD) [expr {$bypassy - 11.0}]
+lappend trunky(VDD) [expr {$bypassy - 11.0}]
+
+# capacitor array: 5 x 5 core with C_OFF in the centre, ring of dummies and the pfet timer's units
 proc unitcentre {r c} {
     upvar #0 capx0 x0 capy0 y0 pitchx px pitchy py
     return [list [expr {$x0 + 9.43 + $c * $px}] [expr {$y0 + 8.7 + $r * $py}]]
@@ -252,7 +284,12 @@ for {set r 0} {$r < 7} {incr r} {
     }
 }
 
-# top plates: metal4 links down the columns, metal5 straps along rows 0, 1, 3 and 5
+# VSS trunk into the bottom plates of the left column
+lassign [unitcentre 3 0] xc yc
+lappend trunky(VSS) $yc
+rect metal3 [expr {$trunkx(VSS) - 0.2}] [expr {$yc - 1.5}] [expr {$xc - 9.0}] [expr {$yc + 1.5}]
+
+# top plates: metal4 links down the columns, metal5 straps along rows 0, 1 and 5
 proc link {r c} {
     upvar #0 pitchy py
     lassign [unitcentre $r $c] xc yc
@@ -265,18 +302,26 @@ for {set r 0} {$r < 6} {incr r} {
         if {$a eq $b && ($a eq "TON" || $a eq "TPFET")} { link $r $c }
     }
 }
-proc strap {net r cols} {
-    upvar #0 trunkx trunkx
+proc strap {r cols {net ""}} {
+    upvar #0 trunkx trunkx trunky trunky
+    lassign [unitcentre $r [lindex $cols 0]] xs yc
     lassign [unitcentre $r [lindex $cols end]] xe yc
-    rect metal5 [expr {$trunkx($net) - 1.0}] [expr {$yc - 1.0}] [expr {$xe + 1.0}] [expr {$yc + 1.0}]
+    if {$net ne ""} {
+        set xs $trunkx($net)
+        via 4 $xs $yc
+        rect metal4 [expr {$xs - 0.8}] [expr {$yc - 2.0}] [expr {$xs + 0.8}] $yc
+        via 3 $xs [expr {$yc - 2.0}]
+        lappend trunky($net) [expr {$yc - 2.0}]
+    }
+    rect metal5 [expr {$xs - 1.0}] [expr {$yc - 1.0}] [expr {$xe + 1.0}] [expr {$yc + 1.0}]
     foreach c $cols {
         lassign [unitcentre $r $c] xc yc
         via 4 $xc $yc
     }
 }
-strap TPFET 0 {0 1 2 3 4 5 6}
-strap TON 1 {1 2 3 4 5}
-strap TON 5 {1 2 3 4 5}
+strap 0 {0 1 2 3 4 5 6} TPFET
+strap 1 {1 2 3 4 5} TON
+strap 5 {1 2 3 4 5}
 
 # C_OFF leaves on metal4 down the free lane left of its column, which passes beside the plates and over none
 lassign [unitcentre 3 3] xc yc
@@ -285,57 +330,8 @@ set laney [expr {$capy0 - 1.5}]
 rect metal4 [expr {$lanex - 0.4}] [expr {$yc - 0.4}] [expr {$xc - 8.9}] [expr {$yc + 0.4}]
 rect metal4 [expr {$lanex - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$yc + 0.4}]
 rect metal4 [expr {$trunkx(TOFF) - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$laney + 0.4}]
-
-# capacitor nets: trunk top, via3 and via4, metal5 up to the strap
-set stacky [expr {$rowstop + 2.0}]
-foreach net $capnets {
-    set x $trunkx($net)
-    lappend trunky($net) $stacky
-    via 3 $x $stacky
-    if {$net eq "TOFF"} {
-        rect metal4 [expr {$x - 0.4}] $stacky [expr {$x + 0.4}] $laney
-        continue
-    }
-    rect metal4 [expr {$x - 0.8}] $stacky [expr {$x + 0.8}] [expr {$stacky + 2.5}]
-    via 4 $x [expr {$stacky + 2.5}]
-}
-foreach {net r} {TPFET 0 TON 1} {
-    lassign [unitcentre $r 0] xc yc
-    rect metal5 [expr {$trunkx($net) - 1.0}] [expr {$stacky + 2.5}] [expr {$trunkx($net) + 1.0}] [expr {$yc + 1.0}]
-}
-set extra [expr {$trunkx(TON) - 4.0}]
-lassign [unitcentre 5 0] xc yc
-rect metal5 [expr {$trunkx(TON) - 1.0}] [expr {$yc - 1.0}] [expr {$trunkx(TON) + 1.0}] [expr {$yc + 1.0}]
-
-# VSS trunk up into the bottom plates of the array
-lassign [unitcentre 0 0] xc yc
-lappend trunky(VSS) $yc
-rect metal3 [expr {$trunkx(VSS) - 0.2}] [expr {$yc - 1.5}] [expr {$xc - 9.0}] [expr {$yc + 1.5}]
-
-# IB bypass units below the rows, left of the trunks
-set bypassy -16.0
-set bx [expr {$trunkx(TOFF) - 14.0}]
-foreach name {CB1 CB2} {
-    set xc $bx
-    set yc $bypassy
-    box [ongrid [expr {$xc - 9.43}]]um [ongrid [expr {$yc - 8.7}]]um [ongrid [expr {$xc - 9.43}]]um [ongrid [expr {$yc - 8.7}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 17 l 17 nx 1 ny 1
-    rect metal3 [expr {$xc - 8.0}] [expr {$yc - 12.8}] [expr {$xc - 6.0}] [expr {$yc - 8.6}]
-    via 2 [expr {$xc - 7.0}] [expr {$yc - 12.5}]
-    rect metal4 [expr {$xc - 1.0}] [expr {$yc - 11.4}] [expr {$xc + 1.0}] [expr {$yc - 8.0}]
-    via 3 $xc [expr {$yc - 11.0}]
-    rect metal3 [expr {$xc - 0.25}] [expr {$yc - 11.25}] [expr {$xc + 1.75}] [expr {$yc - 10.75}]
-    via 2 [expr {$xc + 1.5}] [expr {$yc - 11.0}]
-    set bx [expr {$bx - 22.0}]
-}
-set first [expr {$trunkx(TOFF) - 14.0}]
-set last [expr {$bx + 22.0}]
-rect metal2 [expr {$last - 7.2}] [expr {$bypassy - 12.65}] [expr {$trunkx(IB) + 0.2}] [expr {$bypassy - 12.35}]
-via 2 $trunkx(IB) [expr {$bypassy - 12.5}]
-lappend trunky(IB) [expr {$bypassy - 12.5}]
-rect metal2 [expr {$last + 1.3}] [expr {$bypassy - 11.15}] [expr {$trunkx(VDD) + 0.2}] [expr {$bypassy - 10.85}]
-via 2 $trunkx(VDD) [expr {$bypassy - 11.0}]
-lappend trunky(VDD) [expr {$bypassy - 11.0}]
+via 3 $trunkx(TOFF) $laney
+lappend trunky(TOFF) $laney
 
 # trunks and port labels
 set ports {VDD VSS IB RUN_ON RUN_OFF RUN_PFET DONE_ON DONE_OFF DONE_PFET}
