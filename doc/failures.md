@@ -83,3 +83,11 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 ## Oscillator bench
 
 - **Sample 18 cut short by the solver.** Mismatch sample 18 of the oscillator bench read T_ON/T_OFF = 39.97 because one of its three measured on phases lasted 60 ns instead of 7.69 us. No input of the steering latch moved: in one 0.48 ns step, about 60 ns into the on phase while the blanking inverter of calb_steer was switching between coarse steps of 3 to 6 ns, the phase latch fell to the off state. With a 1 ns step limit the same sample reads 59.68 with all three on phases at 7.69 us, so the circuit holds. The bench now also sets breakpoints every 2.5 ns from the start of each on phase until the blanking edge, and the 20 samples at tt read 53.92 to 59.68 (nominal 56.47).
+
+## Oscillator layout
+
+- **MIM units too close.** The first capacitor array used a row pitch of 18.5 um, which left each unit's MIM 1.30 um from the bottom plate of the unit above, against 1.34 um (capm.11), wherever no metal3 bridge joined the two plates. The pitch is now 19.0 um by 20.5 um.
+- **Via pads beside a short device's other terminal.** Via1 pads of 0.4 um came within 0.125 um of the opposite drain or source stub of a 0.15 um device (met1.2). The pads now follow the via, 0.26 um across the stub.
+- **Core ratio judged on the schematic.** With the bias generator and the steering latch listed as cells without layout, signoff judged osc_core_ratio "met on the schematic" and failed it. The core's configuration now takes both from the schematic netlists through its spice includes, so the row runs on the extracted core.
+- **Wiring on C_OFF.** The first drawn core put 108 fF of wiring on TOFF, which held the extracted ratio at 46.6 at ff_hot. A metal4 exit down the free lane beside C_OFF's column, and rows placed flush with the trunks, bring it to 102 fF, of which about 30 fF is the unit's own fringe that every unit carries.
+- **Detector delay.** The off phase loses about 9.4 ns at tt: 2.6 ns from RUN_OFF to the start of the ramp and 4.7 ns from the threshold crossing to RUN_OFF falling, the rest in the detector's slow approach. Three times the detector load (MLON, MLOFF, MLPFET at W = 12) shortens it to 7.9 ns and lifts the ratio from 57.2 to 58.0 at tt and from 54.7 to 56.0 at ff_hot, but it raises the trip level, so T_ON grows by 9 % (22 % with W = 8, L = 0.35). That moves the T_ON budget, so it was not taken.
