@@ -1,5 +1,4 @@
-# calb_osc_core drawn from the kit's device generators
-# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/calb_osc_core.tcl
+# run from the project root (make layout): the script empties build/layout and writes the cell there
 
 set out build/layout
 file delete -force $out
@@ -170,6 +169,7 @@ foreach row $rows {
         set hy [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
         box [ongrid [expr {$ox - $hx}]]um [ongrid [expr {$centre - $hy}]]um [ongrid [expr {$ox - $hx}]]um [ongrid [expr {$centre - $hy}]]um
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 guard 1 topc 0 botc 1 viagl 100
+        # terminal offsets of the generator's devices with topc 0, botc 1 and viagl 100, read from its output
         set offset [expr {$p ? 0.18 : 0.155}]
         set sdx [expr {$l / 2.0 + 0.145}]
         terminal $sdchannel $source [expr {$ox - $sdx}] [expr {$centre + $offset}]
