@@ -44,6 +44,12 @@ set rows {
         {MRSPFET nfet_01v8 1 0.15 TPFET RUNB_PFET VSS}
     }}
     {nfet {
+        {MDPFET nfet_01v8_lvt 8 0.5 DPFET TPFET VSS}
+        {MNAPFET nfet_01v8 0.42 0.15 DPFETA DPFET VSS}
+        {MFBPFET nfet_01v8 1 0.15 DPFET DPFETA DPFETF}
+        {MFEPFET nfet_01v8 1 0.15 DPFETF RUN_PFET VSS}
+        {MNBPFET nfet_01v8 0.42 0.5 DPFETB DPFETA VSS}
+        {MNCPFET nfet_01v8 0.42 0.15 DONE_PFET DPFETB VSS}
         {MDON nfet_01v8_lvt 8 0.5 DON TON VSS}
         {MNAON nfet_01v8 0.42 0.15 DONA DON VSS}
         {MFBON nfet_01v8 1 0.15 DON DONA DONF}
@@ -56,14 +62,12 @@ set rows {
         {MFEOFF nfet_01v8 1 0.15 DOFFF RUN_OFF VSS}
         {MNBOFF nfet_01v8 0.42 0.5 DOFFB DOFFA VSS}
         {MNCOFF nfet_01v8 0.42 0.15 DONE_OFF DOFFB VSS}
-        {MDPFET nfet_01v8_lvt 8 0.5 DPFET TPFET VSS}
-        {MNAPFET nfet_01v8 0.42 0.15 DPFETA DPFET VSS}
-        {MFBPFET nfet_01v8 1 0.15 DPFET DPFETA DPFETF}
-        {MFEPFET nfet_01v8 1 0.15 DPFETF RUN_PFET VSS}
-        {MNBPFET nfet_01v8 0.42 0.5 DPFETB DPFETA VSS}
-        {MNCPFET nfet_01v8 0.42 0.15 DONE_PFET DPFETB VSS}
     }}
     {pfet {
+        {MLPFET pfet_01v8_lvt 4 0.5 DPFET IB VDD}
+        {MPAPFET pfet_01v8 4 0.15 DPFETA DPFET VDD}
+        {MPBPFET pfet_01v8 2 0.15 DPFETB DPFETA VDD}
+        {MPCPFET pfet_01v8 0.84 0.15 DONE_PFET DPFETB VDD}
         {MLON pfet_01v8_lvt 4 0.5 DON IB VDD}
         {MPAON pfet_01v8 4 0.15 DONA DON VDD}
         {MPBON pfet_01v8 2 0.15 DONB DONA VDD}
@@ -72,10 +76,6 @@ set rows {
         {MPAOFF pfet_01v8 4 0.15 DOFFA DOFF VDD}
         {MPBOFF pfet_01v8 2 0.15 DOFFB DOFFA VDD}
         {MPCOFF pfet_01v8 0.84 0.15 DONE_OFF DOFFB VDD}
-        {MLPFET pfet_01v8_lvt 4 0.5 DPFET IB VDD}
-        {MPAPFET pfet_01v8 4 0.15 DPFETA DPFET VDD}
-        {MPBPFET pfet_01v8 2 0.15 DPFETB DPFETA VDD}
-        {MPCPFET pfet_01v8 0.84 0.15 DONE_PFET DPFETB VDD}
     }}
     {pfet {
         {MSD pfet_01v8 1 0.15 SD VSS VDD}
@@ -185,11 +185,12 @@ foreach row $rows {
 }
 set rowstop $y
 
-# trunks right of the rows: one vertical metal3 line a net, then the capacitor nets, then VSS beside the array
-set nets {VDD IB SD RUN_ON RUNB_ON SON DON DONA DONF DONB DONE_ON
-    RUN_OFF RUNB_OFF SOFF DOFF DOFFA DOFFF DOFFB DONE_OFF
+# trunks right of the rows: one vertical metal3 line a net, the off half's nearest its rows because its detector node sets the fixed delay,
+# then the nets strapped on metal5 and VSS beside the array
+set nets {TOFF DOFF DOFFA DOFFF DOFFB DONE_OFF SOFF RUNB_OFF RUN_OFF
+    VDD IB SD RUN_ON RUNB_ON SON DON DONA DONF DONB DONE_ON
     RUN_PFET RUNB_PFET SPFET DPFET DPFETA DPFETF DPFETB DONE_PFET}
-set capnets {TPFET TON TOFF}
+set capnets {TPFET TON}
 set rowsright 0.0
 foreach ch [array names rowright] { set rowsright [expr {max($rowsright, $rowright($ch))}] }
 set x [expr {$rowsright + 2.0}]
