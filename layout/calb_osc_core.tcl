@@ -329,8 +329,8 @@ lassign [unitcentre 3 3] xc yc
 set lanex [expr {$xc - 10.06}]
 set laney [expr {$capy0 - 1.5}]
 rect metal4 [expr {$lanex - 0.4}] [expr {$yc - 0.4}] [expr {$xc - 8.9}] [expr {$yc + 0.4}]
-rect metal4 [expr {$lanex - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$yc + 0.4}]
-rect metal4 [expr {$trunkx(TOFF) - 0.4}] [expr {$laney - 0.4}] [expr {$lanex + 0.4}] [expr {$laney + 0.4}]
+rect metal4 [expr {$lanex - 0.2}] [expr {$laney - 0.2}] [expr {$lanex + 0.2}] [expr {$yc + 0.4}]
+rect metal4 [expr {$trunkx(TOFF) - 0.2}] [expr {$laney - 0.2}] [expr {$lanex + 0.2}] [expr {$laney + 0.2}]
 via 3 $trunkx(TOFF) $laney
 lappend trunky(TOFF) $laney
 

@@ -89,5 +89,5 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **MIM units too close.** The first capacitor array used a row pitch of 18.5 um, which left each unit's MIM 1.30 um from the bottom plate of the unit above, against 1.34 um (capm.11), wherever no metal3 bridge joined the two plates. The pitch is now 19.0 um by 20.5 um.
 - **Via pads beside a short device's other terminal.** Via1 pads of 0.4 um came within 0.125 um of the opposite drain or source stub of a 0.15 um device (met1.2). The pads now follow the via, 0.26 um across the stub.
 - **Core ratio judged on the schematic.** With the bias generator and the steering latch listed as cells without layout, signoff judged osc_core_ratio "met on the schematic" and failed it. The core's configuration now takes both from the schematic netlists through its spice includes, so the row runs on the extracted core.
-- **Wiring on C_OFF.** The first drawn core put 108 fF of wiring on TOFF, which held the extracted ratio at 46.6 at ff_hot. A metal4 exit down the free lane beside C_OFF's column, and rows placed flush with the trunks, bring it to 102 fF, of which about 30 fF is the unit's own fringe that every unit carries.
+- **Wiring on C_OFF and the off detector.** The first drawn core put 108 fF of wiring on TOFF and 34 fF on DOFF, which held the extracted ratio at 46.6 at ff_hot, against 48. A narrow metal4 exit down the free lane beside C_OFF's column, the off detector at the end of its rows and the off half's trunks next to the rows bring TOFF to 95 fF, of which about 30 fF is the fringe that every unit carries, and DOFF to 32 fF. The extracted ratio is then 48.3 at ff_hot.
 - **Detector delay.** The off phase loses about 9.4 ns at tt: 2.6 ns from RUN_OFF to the start of the ramp and 4.7 ns from the threshold crossing to RUN_OFF falling, the rest in the detector's slow approach. Three times the detector load (MLON, MLOFF, MLPFET at W = 12) shortens it to 7.9 ns and lifts the ratio from 57.2 to 58.0 at tt and from 54.7 to 56.0 at ff_hot, but it raises the trip level, so T_ON grows by 9 % (22 % with W = 8, L = 0.35). That moves the T_ON budget, so it was not taken.
