@@ -90,3 +90,15 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Diode switch starved at one ss corner.** An nfet alone, source at PG near 0.75 V, lost its drive to body effect at ss_hot, the reference pfet fell into triode and the comparator never tripped on the slow ramp (offset read -1200 mV). An lvt pfet alone left 0.23 to 0.27 V across it at ss_cold, where PD sits near 0.78 V, and the offset fell to 3.3 mV with a 44 ns delay on the 80 mV/us ramp. The diode is now closed by a transmission gate.
 - **Output stage leakage.** Output pfets of W = 2 L = 0.15 leaked 0.39 uA from the rail at ff_hot while disarmed. At L = 0.25 and W = 1 the block draws under 0.001 uA from the rail there.
 - **Threshold lost with a save list.** The block testbench took its logic threshold as `{vdd/2}` in the control block, which reads the vector of node vdd. Once the testbench saved only the nodes it measures, that vector was gone and every timing measure failed. The threshold is now half the rail measured at 60 us.
+
+## Oscillator bench
+
+- **Sample 18 cut short by the solver.** Mismatch sample 18 of the oscillator bench read T_ON/T_OFF = 39.97 because one of its three measured on phases lasted 60 ns instead of 7.69 us. No input of the steering latch moved: in one 0.48 ns step, about 60 ns into the on phase while the blanking inverter of calb_steer was switching between coarse steps of 3 to 6 ns, the phase latch fell to the off state. With a 1 ns step limit the same sample reads 59.68 with all three on phases at 7.69 us, so the circuit holds. The bench now also sets breakpoints every 2.5 ns from the start of each on phase until the blanking edge, and the 20 samples at tt read 53.92 to 59.68 (nominal 56.47).
+
+## Oscillator layout
+
+- **MIM units too close.** The first capacitor array used a row pitch of 18.5 um, which left each unit's MIM 1.30 um from the bottom plate of the unit above, against 1.34 um (capm.11), wherever no metal3 bridge joined the two plates. The pitch is now 19.0 um by 20.5 um.
+- **Via pads beside a short device's other terminal.** Via1 pads of 0.4 um came within 0.125 um of the opposite drain or source stub of a 0.15 um device (met1.2). The pads now follow the via, 0.26 um across the stub.
+- **Core ratio judged on the schematic.** With the bias generator and the steering latch listed as cells without layout, signoff judged osc_core_ratio "met on the schematic" and failed it. The core's configuration now takes both from the schematic netlists through its spice includes, so the row runs on the extracted core.
+- **Wiring on C_OFF and the off detector.** The first drawn core put 108 fF of wiring on TOFF and 34 fF on DOFF, which held the extracted ratio at 46.6 at ff_hot, against 48. A narrow metal4 exit down the free lane beside C_OFF's column, the off detector at the end of its rows and the off half's trunks next to the rows bring TOFF to 95 fF, of which about 30 fF is the fringe that every unit carries, and DOFF to 32 fF. The extracted ratio is then 48.3 at ff_hot.
+- **Detector delay.** The off phase loses about 9.4 ns at tt: 2.6 ns from RUN_OFF to the start of the ramp and 4.7 ns from the threshold crossing to RUN_OFF falling, the rest in the detector's slow approach. Three times the detector load (MLON, MLOFF, MLPFET at W = 12) shortens it to 7.9 ns and lifts the ratio from 57.2 to 58.0 at tt and from 54.7 to 56.0 at ff_hot, but it raises the trip level, so T_ON grows by 9 % (22 % with W = 8, L = 0.35). That moves the T_ON budget, so it was not taken.
