@@ -29,11 +29,11 @@ build/layout/calb_osc_core.gds: layout/calb_osc_core.tcl
 	@test -s $@ || { echo "no layout of calb_osc_core"; tail -20 build/layout.log; exit 1; }
 
 # the converter at 100 mV and 50 uA, printing valley and efficiency
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) efficiency_100mv --corner $(CORNER)
 
 # the model with its parameters from the block decks, against the transistor efficiency at 100 mV and 50 uA
-model: netlists
+model: netlists layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the model's own testbench with its default parameters, the architecture's budgets
@@ -43,34 +43,35 @@ model-tb:
 	build/model/calb_model_tb
 
 # one bench at one corner while designing: make bench BENCH=idle CORNER=tt
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the 30 mV stretch run, too long for CI
-regulation-30mv: netlists
+regulation-30mv: netlists layout
 	signoff sim benches/long.toml regulation_30mv --corner tt
 
 # block benches once at the crossings of the ranges, outside CI; corners run one after another within a bench
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high ff_cold_low
 CROSSED_BENCHES := fbc zcd clc switches driver oscillator steer idle current_limit
 
-crossed: netlists
+crossed: netlists layout
 	@echo $(CROSSED_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
 	  'for corner in $(CROSSED_CORNERS); do signoff sim benches/crossed.toml BENCH --corner $$corner; done > build/crossed-BENCH.log 2>&1'
 	@grep -h -E "^[a-z_]+ [a-z_]+: |^row " build/crossed-*.log
 
 # the convergence run of the README: the main efficiency bench with its step control tightened twofold
-convergence: netlists
+convergence: netlists layout
 	signoff sim $(CONFIG) efficiency_100mv --corner tt --out build/convergence-base
 	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-5 --at chgtol=2.5e-13 --at offclock=2e8 --at onclock=4e7 --out build/convergence-tight
 
 review: $(REVIEW_BENCHES:%=review-%)
 
-review-%: netlists
+review-%: netlists layout
 	signoff sim $(CONFIG) $* --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/calb_osc_core.toml
 
 lock:
 	signoff lock
