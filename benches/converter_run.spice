@@ -1,5 +1,6 @@
 * run to the chosen valley and write the waveforms for benches/measure.py
 .include benches/solver.spice
+.include benches/steps.spice
 .include benches/stop.spice
 .option autostop
 .tran 1u {tstop} 0 {maxstep}

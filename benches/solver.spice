@@ -3,17 +3,3 @@
 * looser charge floor keeps the solver from crawling through the idle stretches on femtofarad nodes
 .param reltol=1e-4 chgtol=5e-13 maxstep=1u
 .option reltol={reltol} chgtol={chgtol} bypass=1
-
-* step clocks
-* Logic nodes hold charges far below chgtol, so the truncation error never sees a latch or detector
-* decide, and a step of tens of nanoseconds can end an off phase at the wrong current or land a
-* latch at its balance point. A sine on a 10 pF bench node, gated by ARM, holds the step near 1.5 ns
-* through every off phase, and a slower one, gated by the on timer's ramp above 0.3 V, near 20 ns
-* through the last part of every on phase. Neither node touches the converter.
-.param offclock=1e8 onclock=2e7
-bstep_off step_off_source 0 v = sin(offclock*time) * max(v(xdut.arm) - 0.9, 0)
-rstep_off step_off_source step_off 100
-cstep_off step_off 0 10p
-bstep_on step_on_source 0 v = sin(onclock*time) * 6 * max(v(xdut.xosc.ton) - 0.3, 0)
-rstep_on step_on_source step_on 100
-cstep_on step_on 0 10p
