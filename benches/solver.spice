@@ -1,5 +1,6 @@
 * solver settings of every converter bench, chosen by the convergence run in the README
-* gear comes from the sign-off configuration; the tight reltol catches the switching edges, and the
-* looser charge floor keeps the solver from crawling through the idle stretches on femtofarad nodes
-.param reltol=1e-4 chgtol=5e-13 maxstep=1u
+* gear comes from the sign-off configuration, and the step clocks of benches/steps.spice resolve the
+* switching; the looser charge floor keeps the solver from crawling through the idle stretches on
+* femtofarad nodes
+.param reltol=1e-3 chgtol=5e-13 maxstep=1u
 .option reltol={reltol} chgtol={chgtol} bypass=1
