@@ -17,8 +17,9 @@ T {L=4 pfet unit} -400 -160 0 0 0.2 0.2 {}
 T {ten units, 2.5 x IB} -20 300 0 0 0.2 0.2 {}
 T {regular Vt, which matches better than lvt} -300 190 0 0 0.2 0.2 {}
 T {64 um2 a side for 1 mV offset sigma} -300 210 0 0 0.2 0.2 {}
+T {0.5 um fingers: less gain, so less lag on a ramp} -300 230 0 0 0.2 0.2 {}
 T {L=16 loads for offset} -120 -120 0 0 0.2 0.2 {}
-T {two units in series, IB/8} 280 -160 0 0 0.2 0.2 {}
+T {two units in series, IB/8 into OUT1 while EN is high} 280 -160 0 0 0.2 0.2 {}
 T {L=0.5 switch: an L=0.15 switch leaks 2 nA at ff_hot} 280 -20 0 0 0.2 0.2 {}
 T {three units} 500 -190 0 0 0.2 0.2 {}
 T {small lvt pair, its offset is divided by the first stage gain} 380 -120 0 0 0.2 0.2 {}

@@ -71,3 +71,15 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
 - **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
 - **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
+
+## Feedback comparator, second cut
+
+- **No headroom for a pfet input pair.** The first cut's pfet_01v8 pair needs 1.05 to 1.12 V of source-gate voltage at 0.6 V input, so at ss_cold (1.62 V) its tail sat 18 mV below VDD, in triode. The hysteresis current shrank with it, which gave 4 EN edges at ss_cold. The pair is now nfet_01v8 (W = 2, L = 4, eight units a side), whose tail sits 55 mV above VSS at ss_cold and still carries 80 % of its nominal current.
+- **Ratios from widths.** pfet_01v8 at W = 2, L = 4 carries the same weak-inversion current as at W = 1, L = 4, because the two widths fall in different model bins. Every current ratio in the comparator is now a count of identical units.
+- **Second stage stuck at mid-rail.** A pfet pair with a single nfet mirror cannot pull its output above its own tail node, so OUT2 stopped at 0.94 V and the Schmitt trigger drew 3.4 uA. The second stage now drives OUT2 from two mirrors, a sink and a pfet source, each limited to the stage current.
+- **Tail copied from the second stage oscillated.** Using IB as the second-stage tail and mirroring the first-stage tail from the sum of its two diodes saved 75 nA, but EN toggled every 1.5 us below the threshold. The tail is mirrored from IB again.
+- **Hysteresis that acted through the mirror.** With the hysteresis current added on the diode side of the first-stage mirror, a 20 ns bump of +27 mV on FB within 100 ns after EN rose turned EN off for 0.57 us. The hysteresis current now goes straight into OUT1, and the bench applies 24 such bumps across the lower threshold (`bump_edges`, one edge at every corner).
+- **Leaking hysteresis switch.** An L = 0.15 switch leaked about 2 nA into OUT1 at ff_hot with EN low, which moved the lower threshold up by 0.9 mV. The switch is L = 0.5.
+- **Junction areas on the first-stage output.** The schematic's drain areas added about 8 fF to OUT1 and raised the delay at ss_cold from 1.2 to 1.73 us. The pair units are now drawn as four 0.5 um fingers, whose lower output resistance shortens the lag on a ramp, for 1.20 us.
+- **Start-up kick on FB.** While the rail ramps, the input pair's channel charge lifts FB by 15 to 25 mV, and decays with the divider's time constant. From an output of 1.19 V this makes EN fall and rise once during start-up at ss_hot and ff_hot. At ff_hot BIAS_OK reads high for 1.7 us from 0.19 us, with the rail at 38 mV, so the measure took the start-up edges for the ramp's (4 edges, both thresholds at 1.19 V). The bench now starts the output at 1.15 V, as the converter benches do.
+- **Slow-ramp thresholds past the static ones.** On the 0.1 mV/us ramp at FB the thresholds read 0.1 to 0.2 mV past those of a 0.01 mV/us ramp, so the bench's delays, taken from the slow-ramp thresholds, read 0.1 to 0.2 us short.
