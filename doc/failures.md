@@ -102,3 +102,15 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Core ratio judged on the schematic.** With the bias generator and the steering latch listed as cells without layout, signoff judged osc_core_ratio "met on the schematic" and failed it. The core's configuration now takes both from the schematic netlists through its spice includes, so the row runs on the extracted core.
 - **Wiring on C_OFF and the off detector.** The first drawn core put 108 fF of wiring on TOFF and 34 fF on DOFF, which held the extracted ratio at 46.6 at ff_hot, against 48. A narrow metal4 exit down the free lane beside C_OFF's column, the off detector at the end of its rows and the off half's trunks next to the rows bring TOFF to 95 fF, of which about 30 fF is the fringe that every unit carries, and DOFF to 32 fF. The extracted ratio is then 48.3 at ff_hot.
 - **Detector delay.** The off phase loses about 9.4 ns at tt: 2.6 ns from RUN_OFF to the start of the ramp and 4.7 ns from the threshold crossing to RUN_OFF falling, the rest in the detector's slow approach. Three times the detector load (MLON, MLOFF, MLPFET at W = 12) shortens it to 7.9 ns and lifts the ratio from 57.2 to 58.0 at tt and from 54.7 to 56.0 at ff_hot, but it raises the trip level, so T_ON grows by 9 % (22 % with W = 8, L = 0.35). That moves the T_ON budget, so it was not taken.
+
+## Feedback comparator, second cut
+
+- **No headroom for a pfet input pair.** The first cut's pfet_01v8 pair needs 1.05 to 1.12 V of source-gate voltage at 0.6 V input, so at ss_cold (1.62 V) its tail sat 18 mV below VDD, in triode. The hysteresis current shrank with it, which gave 4 EN edges at ss_cold. The pair is now nfet_01v8 (W = 2, L = 4, eight units a side), whose tail sits 55 mV above VSS at ss_cold and still carries 80 % of its nominal current.
+- **Ratios from widths.** pfet_01v8 at W = 2, L = 4 carries the same weak-inversion current as at W = 1, L = 4, because the two widths fall in different model bins. Every current ratio in the comparator is now a count of identical units.
+- **Second stage stuck at mid-rail.** A pfet pair with a single nfet mirror cannot pull its output above its own tail node, so OUT2 stopped at 0.94 V and the Schmitt trigger drew 3.4 uA. The second stage now drives OUT2 from two mirrors, a sink and a pfet source, each limited to the stage current.
+- **Tail copied from the second stage oscillated.** Using IB as the second-stage tail and mirroring the first-stage tail from the sum of its two diodes saved 75 nA, but EN toggled every 1.5 us below the threshold. The tail is mirrored from IB again.
+- **Hysteresis that acted through the mirror.** With the hysteresis current added on the diode side of the first-stage mirror, a 20 ns bump of +27 mV on FB within 100 ns after EN rose turned EN off for 0.57 us. The hysteresis current now goes straight into OUT1, and the bench applies 24 such bumps across the lower threshold (`bump_edges`, one edge at every corner).
+- **Leaking hysteresis switch.** An L = 0.15 switch leaked about 2 nA into OUT1 at ff_hot with EN low, which moved the lower threshold up by 0.9 mV. The switch is L = 0.5.
+- **Junction areas on the first-stage output.** The schematic's drain areas added about 8 fF to OUT1 and raised the delay at ss_cold from 1.2 to 1.73 us. The pair units are now drawn as four 0.5 um fingers, whose lower output resistance shortens the lag on a ramp, for 1.20 us.
+- **Start-up kick on FB.** While the rail ramps, the input pair's channel charge lifts FB by 15 to 25 mV, and decays with the divider's time constant. From an output of 1.19 V this makes EN fall and rise once during start-up at ss_hot and ff_hot. At ff_hot BIAS_OK reads high for 1.7 us from 0.19 us, with the rail at 38 mV, so the measure took the start-up edges for the ramp's (4 edges, both thresholds at 1.19 V). The bench now starts the output at 1.15 V, as the converter benches do.
+- **Slow-ramp thresholds past the static ones.** On the 0.1 mV/us ramp at FB the thresholds read 0.1 to 0.2 mV past those of a 0.01 mV/us ramp, so the bench's delays, taken from the slow-ramp thresholds, read 0.1 to 0.2 us short.
