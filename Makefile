@@ -62,7 +62,7 @@ crossed: netlists layout
 # the convergence run of the README: the main efficiency bench with its step control tightened twofold
 convergence: netlists layout
 	signoff sim $(CONFIG) efficiency_100mv --corner tt --out build/convergence-base
-	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-4 --at chgtol=2.5e-13 --at offclock=1e8 --at onclock=2e7 --out build/convergence-tight
+	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-4 --at chgtol=2.5e-13 --at offclock=2e8 --at onclock=2e7 --out build/convergence-tight
 
 review: $(REVIEW_BENCHES:%=review-%)
 
