@@ -69,33 +69,22 @@ The review benches print, at tt in the same run: `starved` 18 on phases in 150 u
 
 ## Simulation
 
-Every simulation runs with gear integration and KLU, one ngspice thread a run. The converter benches add the step control of `benches/solver.spice`: reltol = 1e-4, which keeps the switching edges inside the solver's steps, chgtol = 5e-13, which keeps the solver from crawling through the idle stretches on femtofarad nodes, bypass on, and a 1 us step limit. A converter run starts from an output pre-charged to 1.15 V, runs through its first burst, and stops 25 us after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, and its own tests are in `tests/` (`make unit`).
+Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide, and with steps of tens of nanoseconds it ended off phases at the wrong current, read T_ON several percent off and once stranded a latch at its balance point. The converter and current-limit benches therefore add the step clocks of `benches/steps.spice`: sines on 10 pF bench nodes, which touch nothing in the converter, gated by ARM (about 1.5 ns steps through every off phase), by the on timer's ramp above 0.3 V (about 40 ns steps at the end of every on phase) and by EN at the start of every on phase. With the switching resolved this way, the rest of the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit. A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`, the longest solver step across an edge of NG. Its own tests are in `tests/` (`make unit`).
 
 ### Convergence run
 
-`make convergence` runs efficiency_100mv at tt twice: with the step control above, and with reltol and chgtol both halved (reltol = 5e-5, chgtol = 2.5e-13). The figures are taken over the whole regulation cycle between the first and second valleys.
+`make convergence` runs efficiency_100mv at tt twice, with the step control above and with it tightened twofold: reltol and chgtol halved and both step clocks twice as fast. The figures are taken over the whole regulation cycle between the first and second valleys. The two runs were made on commit d99ae07 beside the clean-clone CI run, so their times are inflated by that load.
 
 | Step control | Efficiency (%) | Valley (V) | Pulses | Newton iterations | Analysis time (s) |
 |---|---|---|---|---|---|
-| reltol = 1e-4, chgtol = 5e-13 | 69.86 | 1.1994 | 50 | 108,280 | 355 |
-| reltol = 5e-5, chgtol = 2.5e-13 | 71.87 | 1.1994 | 52 | 175,640 | 549 |
+| reltol = 1e-3, chgtol = 5e-13, clocks 1.5 and 40 ns | 72.74 | 1.1997 | 51 | 101,610 | 302 |
+| reltol = 5e-4, chgtol = 2.5e-13, clocks 0.75 and 20 ns | 72.78 | 1.1997 | 51 | 201,790 | 548 |
 
-The valley moves by less than 0.1 mV, but the efficiency moves by 2.0 points against the 0.5 allowed, so the step control is not yet converged for efficiency (listed in `signoff/pending`). The two cycles also differ in length (686 and 748 us) and pulse count, and part of the difference comes from where the valley falls. The analysis times were taken with more than eight runs sharing eight cores, so they bound the CPU time from above.
+The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within the 0.5 points and 1 mV allowed. Before the step clocks, with reltol = 1e-4 alone, the same pair of runs moved the efficiency by 2.0 points.
 
 ### Simulation time
 
-Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone run of commit f10530b, where more than eight runs shared eight cores, so they bound the CPU time from above.
-
-| Bench | Simulated | Pulses | Newton iterations | Analysis time (s) |
-|---|---|---|---|---|
-| efficiency_100mv, tt | to the second valley, 1.78 ms | 50 | 108,278 | 473 |
-| regulation_50mv, ss_hot | to the first valley | 202 | 261,834 | 809 |
-| regulation_50mv, ss_cold | to the first valley | 159 | 283,788 | 812 |
-| regulation_50mv, ff_hot | to the first valley | 271 | 400,820 | 1,134 |
-| regulation_50mv, samples 1, 4 and 5 at tt | to the first valley | 131 to 195 | 218,375 to 325,307 | 614 to 1,164 |
-| load_step, ss_hot, ss_cold, ff_hot | to the first valley after the step | 40 to 59 | 77,106 to 124,872 | 324 to 515 |
-
-A pulse costs about 1,300 to 2,200 Newton iterations. Run again at commit 924a9c2 with only a few runs sharing the machine, mismatch samples 1, 4 and 5 of regulation_50mv took 308, 454 and 376 s of analysis with the same figures, so the times above are inflated by the load of a whole sign-off run. The 50 mV run at ff_cold took 2,885 s for 177 pulses under load, and the whole CI run took about 50 minutes on eight cores, against 30. Both are open items.
+CPU_TABLE
 
 ## Use
 

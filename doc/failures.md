@@ -65,15 +65,17 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Runs that started again from zero.** The converter benches stopped ngspice at each EN edge with `stop when` and went on with `resume`. At some of those stops ngspice returned "Too many iterations without convergence" in place of a pause, so the next `resume` began a new analysis from time zero, and the run never reached its valley. This, and not the circuit, was the "first burst that never ended" at tt and in mismatch samples 2 and 3. The benches now make one `tran` that ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us ideal delay line, and `quit` ends the control block, since ngspice in batch mode runs a deck with measures a second time otherwise. At tt and 50 mV the run now finds its valley at 1.1992 V after 189 pulses.
 - **An ideal delay line tripled the run time.** The first autostop deck held EN back 25 us with an ideal transmission line, and a 100 us window at 100 mV took 243 s against 60 s without it (34,000 points against 6,100), and the whole efficiency run passed its 40 minute limit. The delay is now a second RC stage on picofarad capacitors, whose charges stay below chgtol, and the same window takes 58 s.
 - **Edges stepped across in every off phase.** The charge of a logic node is far below chgtol (5e-13 C), so the truncation error never sees a latch or a detector decide. With a 1 us step limit, a 100 mV window at tt ended each off phase with 4 to 7 mA still flowing, against 1.7 mA when the same window runs at a 2 ns limit, and T_ON read 7.4 to 8.3 us against 7.83 us. In one such run the phase latch landed at its balance point inside a 6.8 ns step and the converter never switched again. Lower itl4 and bypass = 0 changed nothing. The benches now carry two step clocks, sines on 10 pF bench nodes gated by ARM and by the on timer's ramp, which hold the step near 1.5 ns in every off phase and near 20 ns at the end of every on phase. The same window then matches the 2 ns run within 0.1 % in T_ON and 0.2 mA in the peak current, at 68 s against 155 s.
+- **A latch still stranded at 3 ns steps.** With the off-phase clock at about 3 ns and the default reltol, one 100 mV run with the reworked feedback comparator opened the pfet at the end of an off phase at 244.6 us and never started the next on phase, with EN high, and LX rang out while the solver went on at the off clock's pace. The off latch had landed at its balance point inside a 4.7 ns step that also held the pfet's opening. Gear keeps a latch's balance point stable whenever the step is several times the latch's own time constant, so the clock only makes this rare. At 1.5 ns the same window ran through, and every converter bench now uses that clock. A run that still strands a latch shows as an off phase that never ends, so its bench times out and its row is not measured.
+- **The tight reltol was no longer needed.** Once the clocks resolve the switching, reltol = 1e-4 only adds points: efficiency_100mv at tt read 72.85 % at reltol = 1e-4 with 195,000 iterations, and 72.87 % at the default 1e-3 with 65,000.
 - **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4 ms at 50 mV, 1 ms for the load step) within a 60 minute limit, which every run that found its valley kept well inside.
 - **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
 - **EN toggling on the slow ramp.** The feedback comparator's block bench gives 6 EN edges at ff_hot, where EN falls and rises at 1.19 V as the bias settles, and 4 at ss_cold. Not yet mended.
 - **One oscillator mismatch sample at 40.** Sample 18 of the 20 reads T_ON/T_OFF = 39.97 against 53.95 to 58.72 for the others, after the third timer half was added. Whether a detector was left latched by a long solver step is not yet known.
 
 - **Deadlock of the steering latch.** At 100 mV and tt the converter stopped switching after about 300 us with the nfet held on and 54 mA in the inductor. The phase latch had its set input (EN with the converter believed idle) and its reset input (DONE_ON) asserted together, so both outputs sat low and neither won. The set input now includes the reset condition, so a pending reset always wins.
-- **Slow runs at ff_cold.** The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
-- **No regulation at 30 mV within 14 ms.** At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
-- **No regulation cycle at ff_hot and 50 mV.** The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
+- **Slow runs at ff_cold.** (Seen with the benches that stopped and resumed.) The regulation_50mv run at ff_cold passes its 40 minute limit, and the load_step run there takes about 30 minutes, while the same runs take 4 to 12 minutes at the other corners. The cause is not found yet.
+- **No regulation at 30 mV within 14 ms.** (Seen with the benches that stopped and resumed.) At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
+- **No regulation cycle at ff_hot and 50 mV.** (Seen with the benches that stopped and resumed.) The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
 
 ## Real-number model
 
