@@ -178,7 +178,7 @@ Review of the revised plan
 Status
 ------
 
-The figures come from the runs named in the README's results.
+The figures come from the runs named in the README's results: the clean-clone run of commit d99ae07 and the load-step runs of commit 4183bff.
 
 .. list-table::
    :header-rows: 1
@@ -189,46 +189,46 @@ The figures come from the runs named in the README's results.
      - Notes
    * - R1
      - fixed
-     - ``empty`` at tt peaks at 14.9 mA (50 mV) and 37.8 mA (400 mV) over the first 200 us, with reverse peaks of 0.29 and 0.11 mA. The whole charge to 1.2 V is left to the model, not built yet.
+     - ``empty`` at tt peaks at 15.3 mA (50 mV) and 37.4 mA (400 mV) over the first 200 us, with reverse peaks of 0.17 and 0.03 mA, with the reworked zero-current comparator. The whole charge to 1.2 V is run by the model's testbench only.
    * - R2
      - fixed
-     - ``bias_startup`` reads at most 0.93 uA of inductor current during the rail ramp at any corner.
+     - ``bias_startup`` reads at most 0.13 uA of inductor current during the rail ramp at any corner.
    * - R3
      - fixed
-     - ``current_limit_mismatch`` reads 34.3 to 40.1 mA at ss_hot and 45.6 to 58.2 mA at ff_cold over five samples each. The comparator's offset budget stays open.
+     - ``current_limit_mismatch`` reads SAMPLES_CL over five samples each at ff_cold and ss_hot. The comparator's offset budget stays open.
    * - 10
-     - open, listed
-     - Gear and the step control are in every converter bench, but halving reltol and chgtol moves the efficiency by 2.0 points, and one step of about 95 ns still spans the end of a burst's last on phase.
+     - fixed
+     - Step clocks gated by ARM, by the on timer's ramp and by EN resolve the switching. The convergence run moves efficiency_100mv by 0.04 points and the valley by less than 0.1 mV. The longest step across an NG edge is 0.1 to 83 ns in the converter runs.
    * - 11
      - fixed
      - ``pfet_leakage`` reads at most 0.011 uA, ``nfet_leakage`` at most 0.27 uA, both at ff_hot.
    * - 12
-     - fixed
-     - ``short_on_phases`` reads 0 in every finished 50 mV run.
+     - open, listed
+     - ``short_on_phases`` reads 2 at tt and 1 in mismatch sample 4 at 50 mV, on phases of about 47 ns that start with about 3 mA still flowing. Not yet explained.
    * - 13
-     - open, listed
-     - ``en_edges`` reads 3 at the valley in two mismatch samples, and ``en_edges_ramp`` reads 6 at ff_hot and 4 at ss_cold.
+     - fixed at block level
+     - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads EN_EDGES in the 50 mV runs that ended.
    * - 14
-     - open, listed
-     - The zero-current comparator's rework is not in the design yet.
+     - fixed
+     - calb_zcd takes its armed current from a mirror of IB, holds PG with a replica, and has no kick capacitors. Delay plus 3-sigma late offset is over 40 ns at ss_cold by the strict reading (listed).
    * - 15
      - fixed
-     - ``bias_startup`` reads 12.1 to 24.8 us over the corners.
+     - ``bias_startup`` reads 12.1 to 24.3 us over the corners.
    * - 16
-     - partly fixed
-     - calb_driver has its level shifter. calb_zcd still drives rail-domain gates from DN.
+     - fixed
+     - calb_driver and calb_zcd both have level shifters into the rail domain.
    * - 17
      - fixed
-     - calb_steer holds no state on a capacitor, and the pfet bound comes from the oscillator's third half (2.25 to 3.15 us in the steer bench).
+     - calb_steer holds no state on a capacitor, and the pfet bound comes from the oscillator's third half.
    * - 18
      - partly fixed
-     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 at ss_cold, ff_hot and one mismatch sample.
+     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 at ss_cold, ss_hot and in mismatch sample 4.
    * - 19
      - open, listed
-     - regulation_50mv takes 10 to 26 minutes of analysis a run, and the 30 mV bench runs outside CI.
+     - regulation_50mv takes 8 to 39 minutes of analysis a run, and CI more than 30 minutes. The 30 mV bench runs outside CI.
    * - 20
      - open, listed
-     - ``lx_high_time`` reads up to 114.5 ns a pulse against 20 ns.
+     - ``lx_high_time`` reads 8.6 ns at tt but LX_HIGH_WORST elsewhere: the zero-current comparator opens the pfet 2 to 3 mA early, and when no on phase follows at once the body diode carries that current down.
    * - 21
      - fixed
      - 10,400 um, 1.34 ohm and 16.6 pC drawn from VOUT per PG cycle at tt; ``dead_time`` reads 5.63 to 13.47 ns.

@@ -29,43 +29,9 @@ Every latch of calb_steer is static CMOS with one set and one reset, the reset w
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A). Nothing is extracted yet, and the real-number model does not exist yet. The block and oscillator figures come from the `signoff run` of commit f10530b made by `.ci/run` on a clean clone on 2026-12-20. The converter figures (regulation, load step, efficiency) were taken by `benches/measure.py` of commit e2c2e1d, which differs from f10530b in the measure script and the bench time limits only, from the waveforms of that run, and from `signoff sim` runs of commit e2c2e1d where that run had stopped a bench on its old 20 minute limit (regulation_50mv at tt, ff_cold and mismatch samples 2 and 3, load_step at tt and ff_cold). Open items are in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit d99ae07 made by `.ci/run` on a clean clone on 2026-12-20 (CI run below), except the load step at tt, ss_hot and ff_hot, which that run stopped at 1 ms before its valley and which were run again with `signoff sim` at 2.5 ms on commit LOADSTEP_COMMIT (load-step runs below). Open items are in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| valley_50mv (V) | 1.152 to 1.248 | no valley by 4 ms | 1.2002 | 1.1994 | no valley (glitch) | 1.1987 | unmet at tt and ff_cold |
-| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1977 to 1.2013 (samples 1, 4, 5) | | | | | unmet (samples 2 and 3 give no valley) |
-| load_step_min (V) | at least 1.1 | no valley by 1 ms | 1.1499 | 1.1499 | 1.1499 | 1.1499 | unmet at tt |
-| main_corners, valley after the step (V) | 1.152 to 1.248 | no valley by 1 ms | 1.2001 | 1.1993 | 1.1994 | 1.1990 | unmet at tt |
-| efficiency_100mv (%) | at least 50 | 69.86 | | | | | met |
-| main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1994 | | | | | met |
-| idle_current (uA) | at most 3 | 1.562 | | | | | met |
-| current_limit, true peak (mA) | 25 to 60 | 38.6 | 29.5 | 34.7 | 47.9 | 44.2 | met |
-| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 34.3 to 40.1 | 45.6 to 58.2 | | met |
-| bias_startup (us) | at most 100 | 16.2 | 24.8 | 16.3 | 15.7 | 12.1 | met |
-| osc_ratio | at least 45 | 56.5 | 57.6 | 55.6 | 57.0 | 54.0 | met |
-| osc_ratio_mismatch, 20 samples at tt | at least 45 | 39.97 to 58.72 | | | | | unmet (sample 18) |
-| osc_ratio_spread_pct | at most 20 | 4.4 | | | | | met |
-| efficiency_50mv (%), stretch | at least 55 | not measured | | | | | printed, gates nothing |
-| valley_30mv (V), stretch | 1.152 to 1.248 | not run | | | | | runs outside CI |
-| model_agreement | at most 3 points | | | | | | not built |
-
-The project's own rows, from the design review, in the same runs:
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| pfet_leakage (uA) | at most 2 | 0.000004 | 0.000001 | 0.0028 | 0.000001 | 0.0111 | met |
-| nfet_leakage (uA) | at most 2 | 0.0018 | 0.000005 | 0.053 | 0.000034 | 0.266 | met |
-| dead_time, pfet open to nfet closed (ns) | 5 to 15 | 8.81 | 12.69 | 13.47 | 5.63 | 6.80 | met |
-| short_on_phases, 50 mV | 0 | not measured | 0 | 0 | not measured | 0 | unmet (not measured at tt and ff_cold) |
-| pfet_closures per off phase, 50 mV | at most 1 | not measured | 2 | 1 | not measured | 2 | unmet |
-| en_edges within 2 us, 50 mV | at most 1 | not measured | 1 | 1 | not measured | 1 | unmet (samples 1 and 4 give 3) |
-| en_edges_ramp, fbc bench | exactly 2 | 2 | 4 | 2 | 2 | 6 | unmet |
-| lx_high_time, 300 mV (ns) | at most 20 | 81.0 | 114.5 | 0.7 | 79.1 | 77.7 | unmet |
-
-At tt, regulation_50mv and load_step had not ended their first burst after 33 and 27 minutes of analysis, and the same held for two of the five mismatch samples at 50 mV, while 100 mV at 50 uA regulates at tt. The cause is not found yet. The benches now stop at 4 ms and 1 ms of simulated time within a 60 minute limit, so such a run fails its row whichever ends it first. At ff_cold the 50 mV run stopped at a glitch of EN after its first burst, which the bench's stop condition takes for a valley.
-
-The review benches print, at tt in the same run: `starved` 18 on phases in 150 us at 5 mV with a reverse peak of 1.74 mA; `empty` from VOUT = 0 V a peak inductor current of 14.9 mA at 50 mV and 37.8 mA at 400 mV over the first 200 us; `zcd` a delay of -82.2 ns on the 40 mV/us ramp and -30.6 ns on the 80 mV/us ramp (negative is early), an early offset of 4.1 mV and a false ZC of 0.016 V after ARM. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt, and the driver draws 16.6 pC from VOUT for each PG cycle.
+RESULTS_TABLE
 
 ## Simulation
 

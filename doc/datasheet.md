@@ -37,28 +37,30 @@ While BIAS_OK is low the steering latch is held idle. The pfet's gate driver run
 
 ## Electrical characteristics
 
-All figures come from the schematic, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). The block and oscillator figures come from the `signoff run` of commit f10530b on a clean clone. The converter figures were taken by the measure script of commit e2c2e1d from the waveforms of that run, and from `signoff sim` runs of commit e2c2e1d for the runs that the first one stopped on its time limit; the two commits hold the same design. None comes from the model or from an extracted layout yet. The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
+All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit d99ae07 on a clean clone, and the load step at tt, ss_hot and ff_hot from `signoff sim` runs of commit 4183bff. The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output valley | 50 mV, 20 uA, ss_cold, ss_hot, ff_hot (unmet at tt and ff_cold) | 1.1987 | | 1.2002 | V | schematic |
-| Output valley | 50 mV, 20 uA, mismatch samples 1, 4 and 5 at tt (unmet in 2 and 3) | 1.1977 | | 1.2013 | V | schematic |
-| Output valley | 100 mV, 50 uA, tt | | 1.1994 | | V | schematic |
-| Valley after a 5 to 100 uA step | 100 mV, every corner but tt (unmet at tt) | 1.1990 | | 1.2001 | V | schematic |
-| Lowest output across the step, from the 1.15 V pre-charge | 100 mV, every corner but tt | 1.1499 | | | V | schematic |
-| Efficiency | 100 mV, 50 uA, tt | | 69.9 | | % | schematic |
-| Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
-| Rail idle current | 1.8 V, 27 C, no switching | | 1.562 | | uA | schematic |
-| Peak inductor current at the limit | 300 mV, corners | 29.5 | 38.6 | 47.9 | mA | schematic |
-| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 34.3 | | 58.2 | mA | schematic |
-| Bias start-up, from the rail ramp | | 12.1 | 16.2 | 24.8 | us | schematic |
-| T_ON/T_OFF | corners | 54.0 | 56.5 | 57.6 | | schematic |
-| T_ON/T_OFF | 20 mismatch samples, tt | 39.97 | | 58.72 | | schematic |
+| Output valley | 50 mV, 20 uA, tt, ss_cold, ss_hot, ff_cold (ff_hot not ended) | 1.1994 | 1.1997 | 1.1998 | V | schematic |
+| Output valley | 50 mV, 20 uA, mismatch samples 3, 4 and 5 at tt (1 and 2 not ended) | 1.1975 | | 1.2036 | V | schematic |
+| Output valley | 100 mV, 50 uA, tt | | 1.1997 | | V | schematic |
+| Valley after a 5 to 100 uA step | 100 mV, corners | 1.1996 | 1.1996 | 1.1997 | V | schematic |
+| Lowest output across the step, from the 1.15 V pre-charge | 100 mV, corners | 1.1499 | | | V | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 72.7 | | % | schematic |
+| Efficiency | 50 mV, 20 uA, tt | | EFF50 | | % | schematic |
+| Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
+| Peak inductor current at the limit | 300 mV, corners | 27.6 | 39.1 | 48.1 | mA | schematic |
+| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | CLMIN | | CLMAX | mA | schematic |
+| Bias start-up, from the rail ramp | | 12.1 | 16.1 | 24.3 | us | schematic |
+| T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
+| T_ON/T_OFF | 20 mismatch samples, tt | 47.6 | | 52.8 | | extracted core |
+| Feedback comparator hysteresis at FB | corners | 4.62 | 5.57 | 6.82 | mV | schematic |
 | pfet on-resistance at V_GS = -1.2 V | corners | 1.01 | 1.34 | 2.17 | ohm | schematic |
 | nfet on-resistance | corners | 0.206 | 0.300 | 0.419 | ohm | schematic |
 | pfet off leakage, 1.1 V across | corners | | | 0.011 | uA | schematic |
 | nfet off leakage, LX at 1.2 V | corners | | | 0.266 | uA | schematic |
 | Dead time, pfet open to nfet closed | corners | 5.63 | 8.81 | 13.47 | ns | schematic |
-| Zero-current comparator early offset | tt | | 4.1 | | mV | schematic |
+| Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
+| Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-The T_ON/T_OFF minimum of 39.97 at one mismatch sample is below the specification's 45 and is open. At tt the 50 mV run and the load step had not ended their first burst when they were stopped, and the 50 mV run at ff_cold stopped at a glitch of EN, so those valleys are unmet. The area is not reported yet, because no block is drawn.
+At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The time LX spends above VOUT + 0.5 V in one pulse is 8.6 ns at tt but up to LX_HIGH_WORST at the other corners and samples, against 20 ns. Both are open.
