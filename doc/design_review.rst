@@ -195,7 +195,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - ``bias_startup`` reads at most 0.13 uA of inductor current during the rail ramp at any corner.
    * - R3
      - fixed
-     - ``current_limit_mismatch`` reads SAMPLES_CL over five samples each at ff_cold and ss_hot. The comparator's offset budget stays open.
+     - ``current_limit_mismatch`` reads 31.0 to 36.9 mA at ss_hot and 37.9 to 51.7 mA at ff_cold over five samples each at ff_cold and ss_hot. The comparator's offset budget stays open.
    * - 10
      - fixed
      - Step clocks gated by ARM, by the on timer's ramp and by EN resolve the switching. The convergence run moves efficiency_100mv by 0.04 points and the valley by less than 0.1 mV. The longest step across an NG edge is 0.1 to 83 ns in the converter runs.
@@ -207,7 +207,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - ``short_on_phases`` reads 2 at tt and 1 in mismatch sample 4 at 50 mV, on phases of about 47 ns that start with about 3 mA still flowing. Not yet explained.
    * - 13
      - fixed at block level
-     - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads EN_EDGES in the 50 mV runs that ended.
+     - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads 1 in the 50 mV runs that ended.
    * - 14
      - fixed
      - calb_zcd takes its armed current from a mirror of IB, holds PG with a replica, and has no kick capacitors. Delay plus 3-sigma late offset is over 40 ns at ss_cold by the strict reading (listed).
@@ -228,7 +228,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - regulation_50mv takes 8 to 39 minutes of analysis a run, and CI more than 30 minutes. The 30 mV bench runs outside CI.
    * - 20
      - open, listed
-     - ``lx_high_time`` reads 8.6 ns at tt but LX_HIGH_WORST elsewhere: the zero-current comparator opens the pfet 2 to 3 mA early, and when no on phase follows at once the body diode carries that current down.
+     - ``lx_high_time`` reads 8.6 ns at tt but up to 429 ns at ff_hot and 168 ns at ss_cold: the zero-current comparator opens the pfet 2 to 3 mA early, and when no on phase follows at once the body diode carries that current down.
    * - 21
      - fixed
      - 10,400 um, 1.34 ohm and 16.6 pC drawn from VOUT per PG cycle at tt; ``dead_time`` reads 5.63 to 13.47 ns.

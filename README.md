@@ -2,7 +2,7 @@
 
 CALB is a thermoelectric-harvesting boost converter IP for SKY130. It regulates the valley of its output at 1.2 V from a generator of 50 mV and up, using an asynchronous pulse-frequency-modulated controller and on-chip power switches. It is meant for a battery-assisted condition sensor, and runs its control from a 1.62 to 1.98 V keep-alive rail over -40 to 105 C. The inductor, the capacitors and the generator are off chip.
 
-The controller is built around a ratioed oscillator. Two symmetric half-circuits charge C_ON (24 units) and C_OFF (one unit) from mirrored currents in the ratio 3 to 8, up to the thresholds of identical detectors, so T_ON/T_OFF depends only on the capacitor and current ratios. With T_ON/T_OFF near 56 the converter reaches the conversion ratio of 23 that 50 mV needs, and the off phase is always ended by zero inductor current. A third, shorter half of the same units bounds the time the synchronous pfet may stay closed.
+The controller is built around a ratioed oscillator. Two symmetric half-circuits charge C_ON (24 units) and C_OFF (one unit) from mirrored currents in the ratio 3 to 8, up to the thresholds of identical detectors, so T_ON/T_OFF depends only on the capacitor and current ratios. With T_ON/T_OFF near 51 on the drawn core the converter reaches the conversion ratio of 23 that 50 mV needs, and the off phase is always ended by zero inductor current. A third, shorter half of the same units bounds the time the synchronous pfet may stay closed.
 
 ## Block diagram
 
@@ -29,9 +29,47 @@ Every latch of calb_steer is static CMOS with one set and one reset, the reset w
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit d99ae07 made by `.ci/run` on a clean clone on 2026-12-20 (CI run below), except the load step at tt, ss_hot and ff_hot, which that run stopped at 1 ms before its valley and which were run again with `signoff sim` at 2.5 ms on commit LOADSTEP_COMMIT (load-step runs below). Open items are in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit d99ae07 made by `.ci/run` on a clean clone on 2026-12-20 (CI run below), except the load step at tt, ss_hot and ff_hot, which that run stopped at 1 ms before its valley and which were run again with `signoff sim` at 2.5 ms on commit 4183bff (load-step runs below). Open items are in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| valley_50mv (V) | 1.152 to 1.248 | 1.1997 | 1.1998 | 1.1997 | 1.1994 | not ended in 75 min | unmet at ff_hot |
+| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1975 to 1.2036 (samples 3, 4, 5) | | | | | unmet (samples 1 and 2 not ended) |
+| load_step_min (V) | at least 1.1 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | met |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1996 | 1.1997 | 1.1996 | 1.1996 | 1.1996 | met |
+| efficiency_100mv (%) | at least 50 | 72.74 | | | | | met |
+| main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1997 | | | | | met |
+| idle_current (uA) | at most 3 | 1.588 | | | | | met |
+| current_limit, true peak (mA) | 25 to 60 | 39.1 | 27.6 | 33.8 | 48.1 | 43.9 | met |
+| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 31.0 to 36.9 | 37.9 to 51.7 | | met |
+| bias_startup (us) | at most 100 | 16.1 | 24.3 | 16.2 | 15.7 | 12.1 | met |
+| osc_ratio, extracted core | at least 45 | 51.0 | 52.3 | 49.9 | 51.7 | 48.3 | met |
+| osc_ratio_mismatch, extracted core, 20 samples at tt | at least 45 | 47.6 to 52.8 | | | | | met |
+| osc_ratio_spread_pct | at most 20 | 5.3 | | | | | met |
+| model_agreement (points) | at most 3 | 0.33 (model 73.07 %, transistors 72.74 %) | | | | | met (model run below) |
+| efficiency_50mv (%), stretch | at least 55 | not measured (the run ends at 5 ms, before the second valley) | | | | | printed, gates nothing |
+| valley_30mv (V), stretch | 1.152 to 1.248 | not run | | | | | runs outside CI |
+
+The oscillator core's own configuration (`signoff/calb_osc_core.toml`, DRC, LVS and the extracted core's ratio at every corner) gives SIGNOFF PASS in the same CI run, with an area of 40,188 um2.
+
+The project's own rows, from the design review, in the same runs:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| pfet_leakage (uA) | at most 2 | 0.000004 | 0.000001 | 0.0028 | 0.000001 | 0.0111 | met |
+| nfet_leakage (uA) | at most 2 | 0.0018 | 0.000005 | 0.053 | 0.000034 | 0.266 | met |
+| dead_time, pfet open to nfet closed (ns) | 5 to 15 | 8.81 | 12.69 | 13.47 | 5.63 | 6.80 | met |
+| short_on_phases, 50 mV | 0 | 2 | 0 | 0 | 0 | not ended | unmet (also 1 in sample 4) |
+| pfet_closures per off phase, 50 mV | at most 1 | 1 | 2 | 2 | 1 | not ended | unmet (also 2 in sample 4) |
+| en_edges within 2 us, 50 mV | at most 1 | 1 | 1 | 1 | 1 | not ended | unmet (not measured at ff_hot and in samples 1 and 2) |
+| en_edges_ramp, fbc bench | exactly 2 | 2 | 2 | 2 | 2 | 2 | met |
+| lx_high_time, 300 mV (ns) | at most 20 | 8.6 | 168.3 | 11.8 | 11.8 | 429.0 | unmet |
+
+The three 50 mV runs that did not end within their limit (ff_hot and mismatch samples 1 and 2) ran for 75 minutes against 8 to 39 minutes for the runs that ended. A steering latch stranded at its balance point inside a solver step, as seen once in a 100 mV run with a slower step clock (doc/failures.md), is suspected and not yet shown. The short on phases, about 47 ns each, start with about 3 mA still flowing from the previous pulse, and their cause is not yet found.
+
+The model row comes from `signoff sim signoff/calb.toml model --corner tt` on commit 75fd4a3, since the CI run's model bench stopped on a block deck that failed to converge at a breakpoint with the reworked zero-current comparator (fixed in that commit). The model bench measures its parameters with block decks at the corner: T_ON 8.31 us, T_OFF 164 ns, nfet 0.300 and pfet 1.341 ohm, current-limit trip 39.6 mA, zero-current comparator 5.0 mV early with 37 ns delay, feedback thresholds 0.59984 and 0.60543 V at FB.
+
+The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 15.3 mA at 50 mV and 37.4 mA at 400 mV over the first 200 us, with reverse peaks of 0.17 and 0.03 mA; `zcd` a delay of -91.1 ns on the 40 mV/us ramp and -26.8 ns on the 80 mV/us ramp (negative is early), an early offset of 5.5 mV, a false ZC of 0.35 mV after ARM, and 14.9 uA drawn from VOUT while armed. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
 
 ## Simulation
 
@@ -50,7 +88,20 @@ The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within t
 
 ### Simulation time
 
-CPU_TABLE
+Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone CI run of commit d99ae07, where more than eight runs shared eight cores for most of the run, so they bound the CPU time from above, and from the load-step runs of commit 4183bff, made with three to five runs on the machine.
+
+| Bench | Simulated | Pulses | Newton iterations | Points | Analysis time (s) |
+|---|---|---|---|---|---|
+| efficiency_100mv, tt | to the second valley | 51 | 101,608 | 25,082 | 225 |
+| regulation_50mv, tt | to 5 ms | 198 | 302,068 | 57,704 | 690 |
+| regulation_50mv, ss_cold and ss_hot | to the first valley | 153 and 140 | 236,238 and 191,439 | 52,298 and 42,548 | 572 and 462 |
+| regulation_50mv, ff_cold | to the first valley | 214 | 1,395,340 | 101,670 | 2,346 |
+| regulation_50mv, samples 3, 4 and 5 at tt | to the first valley | 141 to 202 | 215,403 to 315,598 | 42,260 to 56,136 | 513 to 711 |
+| regulation_50mv, ff_hot and samples 1 and 2 | not ended | | | | stopped at 4,500 |
+| load_step, ss_cold and ff_cold | to the first valley after the step | 43 and 53 | 83,121 and 350,631 | 20,069 and 30,727 | 210 and 609 |
+| load_step, tt, ss_hot and ff_hot (commit 4183bff) | to the first valley after the step, the second at tt | 35 to 61 | 62,662 to 95,137 | 16,768 to 23,326 | 116 to 168 |
+
+A pulse now costs about 1,400 to 1,600 Newton iterations at tt and the ss corners, where an iteration takes about 2.3 ms, but about 6,500 at ff_cold, where the logic nodes take more iterations a point (13.7 against 5 to 6). The whole CI run took 77 minutes on eight cores, against 30, and its 50 mV runs alone take more than the 150 CPU minutes allowed for all of CI; both stay open in `signoff/pending`.
 
 ## Use
 
@@ -59,11 +110,11 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | Command | What it does |
 |---|---|
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed. |
-| `make test` | Netlists every cell, runs the tests of the measure script, and runs the review benches at tt beside `signoff run` over every row, corner and mismatch sample, then prints the open items. This is the test command. |
+| `make test` | Netlists every cell, draws the oscillator core, runs the tests of the measure and model scripts, and runs the review benches at tt beside `signoff run` of `signoff/calb.toml` over every row, corner and mismatch sample, then `signoff run` of `signoff/calb_osc_core.toml` on the drawn core, and prints the open items. This is the test command. |
 
-`bash .ci/run` installs the Debian packages that the project uses, makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners). The last two have not been run on this design.
+`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners). The last two have not been run on this design.
 
-The schematics in `xschem/` are the sources, drawn and edited by hand.
+The schematics in `xschem/` are the sources, drawn and edited by hand. The oscillator core's layout is drawn by the Magic script `layout/calb_osc_core.tcl`, and no GDS is kept in the project.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification at every corner and over mismatch, and its last line gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -73,7 +124,9 @@ The project needs `signoff`, the sign-off command of this design flow. It judges
 |---|---|
 | `xschem/` | The nine leaf cells as xschem schematics |
 | `spice/calb_boost.spice` | The top level, joining the leaves by hand |
-| `benches/` | ngspice testbenches, one per row of the specification, block benches, the bench board and solver settings, `measure.py`, and the configurations of the runs outside CI (`long.toml`, `crossed.toml`) |
-| `tests/` | Tests of `measure.py` with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the copies of the locked limits and the open items |
+| `layout/` | The Magic script that draws the oscillator core |
+| `model/` | The real-number SystemVerilog model, its Verilator testbench and its reference page |
+| `benches/` | ngspice testbenches, one per row of the specification, block benches, the bench board, solver settings and step clocks, `measure.py`, the model bench `model.py` with its block decks, and the configurations of the runs outside CI (`long.toml`, `crossed.toml`) |
+| `tests/` | Tests of `measure.py` and `model.py` with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `signoff/` | The sign-off configurations of the converter and of the drawn oscillator core, the copies of the locked limits and the open items |
 | `doc/` | Datasheet, design review table and design failures |

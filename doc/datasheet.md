@@ -47,7 +47,7 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Valley after a 5 to 100 uA step | 100 mV, corners | 1.1996 | 1.1996 | 1.1997 | V | schematic |
 | Lowest output across the step, from the 1.15 V pre-charge | 100 mV, corners | 1.1499 | | | V | schematic |
 | Efficiency | 100 mV, 50 uA, tt | | 72.7 | | % | schematic |
-| Efficiency | 50 mV, 20 uA, tt | | EFF50 | | % | schematic |
+| Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
 | Peak inductor current at the limit | 300 mV, corners | 27.6 | 39.1 | 48.1 | mA | schematic |
 | Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | CLMIN | | CLMAX | mA | schematic |
@@ -63,4 +63,4 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
 | Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The time LX spends above VOUT + 0.5 V in one pulse is 8.6 ns at tt but up to LX_HIGH_WORST at the other corners and samples, against 20 ns. Both are open.
+At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The time LX spends above VOUT + 0.5 V in one pulse is 8.6 ns at tt but up to 429 ns at ff_hot, against 20 ns. Both are open.

@@ -67,6 +67,9 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Edges stepped across in every off phase.** The charge of a logic node is far below chgtol (5e-13 C), so the truncation error never sees a latch or a detector decide. With a 1 us step limit, a 100 mV window at tt ended each off phase with 4 to 7 mA still flowing, against 1.7 mA when the same window runs at a 2 ns limit, and T_ON read 7.4 to 8.3 us against 7.83 us. In one such run the phase latch landed at its balance point inside a 6.8 ns step and the converter never switched again. Lower itl4 and bypass = 0 changed nothing. The benches now carry two step clocks, sines on 10 pF bench nodes gated by ARM and by the on timer's ramp, which hold the step near 1.5 ns in every off phase and near 20 ns at the end of every on phase. The same window then matches the 2 ns run within 0.1 % in T_ON and 0.2 mA in the peak current, at 68 s against 155 s.
 - **A latch still stranded at 3 ns steps.** With the off-phase clock at about 3 ns and the default reltol, one 100 mV run with the reworked feedback comparator opened the pfet at the end of an off phase at 244.6 us and never started the next on phase, with EN high, and LX rang out while the solver went on at the off clock's pace. The off latch had landed at its balance point inside a 4.7 ns step that also held the pfet's opening. Gear keeps a latch's balance point stable whenever the step is several times the latch's own time constant, so the clock only makes this rare. At 1.5 ns the same window ran through, and every converter bench now uses that clock. A run that still strands a latch shows as an off phase that never ends, so its bench times out and its row is not measured.
 - **The tight reltol was no longer needed.** Once the clocks resolve the switching, reltol = 1e-4 only adds points: efficiency_100mv at tt read 72.85 % at reltol = 1e-4 with 195,000 iterations, and 72.87 % at the default 1e-3 with 65,000.
+- **Load step cut before its valley.** In the clean-clone run of commit d99ae07 the load step at tt, ss_hot and ff_hot reached its 1 ms end before the output fell back to its lower threshold under 100 uA, because the reworked feedback comparator's wider hysteresis (about 11 mV at VOUT) lengthens the first burst and the fall after it. The run now ends at 2.5 ms, and autostop still ends it at its valley (1.10 to 1.76 ms).
+- **Three 50 mV runs that did not end.** In the same run, regulation_50mv at ff_hot and in mismatch samples 1 and 2 at tt had not ended after 75 minutes, while the others took 8 to 39 minutes. Their waveforms are lost with the stopped runs. A latch stranded at its balance point, as above, is suspected and not yet shown. Not yet mended.
+- **Short on phases at 50 mV.** The same run counts two on phases of about 47 ns at tt and one in mismatch sample 4, each starting with about 3 mA still flowing, and two pfet closures in one off phase at ss_cold, ss_hot and sample 4. The steering latch's nodes were not saved in those runs, so the cause is not yet found.
 - **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4 ms at 50 mV, 1 ms for the load step) within a 60 minute limit, which every run that found its valley kept well inside.
 - **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
 - **EN toggling on the slow ramp.** The feedback comparator's block bench gives 6 EN edges at ff_hot, where EN falls and rises at 1.19 V as the bias settles, and 4 at ss_cold. Not yet mended.
@@ -79,10 +82,11 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Real-number model
 
-- **Model 4.8 points above the transistors.** The first model bench at tt read 74.65 % for the model against 69.86 % for the transistors at 100 mV and 50 uA, against 3 points allowed. In the transistor waveforms of that run, the last pulse of each burst starts its off phase with EN already low, and the pfet never closes in that off phase. The body diode then carries the whole off phase, about 230 ns at 18 mA, which costs 3.45 % of the input over the regulation cycle (2 of 51 pulses in the run, one in each burst). The model closes the pfet in every off phase. Not fixed yet. The steering latch's behaviour after a falling EN must first be measured by a block deck before the model can carry it.
+- **Model 4.8 points above the transistors.** The first model bench at tt read 74.65 % for the model against 69.86 % for the transistors at 100 mV and 50 uA, against 3 points allowed. In the transistor waveforms of that run, the last pulse of each burst starts its off phase with EN already low, and the pfet never closes in that off phase. The body diode then carries the whole off phase, about 230 ns at 18 mA, which costs 3.45 % of the input over the regulation cycle (2 of 51 pulses in the run, one in each burst). The model closes the pfet in every off phase. Most of the gap was in the transistor figure itself: with the step clocks that resolve every off phase, the transistors read 72.74 % and the model 73.07 %, 0.33 points apart. Whether the last pulse of a burst still runs its off phase on the body diode was not checked again.
 - **Logic levels in command-bench decks.** `{vdd/2}` in a `.control` measure is left as it is by ngspice and fails with 'RHS invalid', because only signoff's own deck benches get their braces replaced. The model decks take the level from a `vhalf` source and `mean(v(half))`.
 - **Current of a current source.** `i(ilx)` of a current source is no vector in ngspice. The limit deck feeds the ramp through a zero-volt ammeter.
 - **Driver charge window.** A window that ended as P_ON fell read 0.33 pC from VOUT, because the PG stage draws its charge when PG is pulled back up to VOUT. The window now runs over one whole pulse, from a fall of N_ON to its next fall, and reads 15.7 pC.
+- **Block deck stopped at a breakpoint.** The model bench's zero-current deck, run with a 2 ns step limit, stopped with "timestep too small" at node xb of the reworked comparator, at the LX edge at 36 us and, with the run ended before it, at the run's last point. Run without the step limit it ends, and its delays move by under 2 ns.
 
 ## Zero-current comparator rework
 
