@@ -62,7 +62,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Converter at the corners
 
-- **Runs that started again from zero.** The converter benches stopped ngspice at each EN edge with `stop when` and went on with `resume`. At some of those stops ngspice returned "Too many iterations without convergence" in place of a pause, so the next `resume` began a new analysis from time zero, and the run never reached its valley. This, and not the circuit, was the "first burst that never ended" at tt and in mismatch samples 2 and 3. The benches now make one `tran` that ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us ideal delay line, and `quit` ends the control block, since ngspice in batch mode runs a deck with measures a second time otherwise. At tt and 50 mV the run now finds its valley at 1.1992 V after 189 pulses.
+- **Runs that started again from zero.** The converter benches stopped ngspice at each EN edge with `stop when` and went on with `resume`. At some of those stops ngspice returned "Too many iterations without convergence" in place of a pause, so the next `resume` began a new analysis from time zero, and the run never reached its valley. This, and not the circuit, was the "first burst that never ended" at tt and in mismatch samples 2 and 3. The benches now make one `tran` that ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us ideal delay line, and `quit` ends the control block, since ngspice in batch mode runs a deck with measures a second time otherwise. With one analysis, the tt run at 50 mV then found its valley at 1.1992 V after 189 pulses, and mismatch samples 1 to 3 found theirs.
 - **An ideal delay line tripled the run time.** The first autostop deck held EN back 25 us with an ideal transmission line, and a 100 us window at 100 mV took 243 s against 60 s without it (34,000 points against 6,100), and the whole efficiency run passed its 40 minute limit. The delay is now a second RC stage on picofarad capacitors, whose charges stay below chgtol, and the same window takes 58 s.
 - **Edges stepped across in every off phase.** The charge of a logic node is far below chgtol (5e-13 C), so the truncation error never sees a latch or a detector decide. With a 1 us step limit, a 100 mV window at tt ended each off phase with 4 to 7 mA still flowing, against 1.7 mA when the same window runs at a 2 ns limit, and T_ON read 7.4 to 8.3 us against 7.83 us. In one such run the phase latch landed at its balance point inside a 6.8 ns step and the converter never switched again. Lower itl4 and bypass = 0 changed nothing. The benches now carry two step clocks, sines on 10 pF bench nodes gated by ARM and by the on timer's ramp, which hold the step near 1.5 ns in every off phase and near 20 ns at the end of every on phase. The same window then matches the 2 ns run within 0.1 % in T_ON and 0.2 mA in the peak current, at 68 s against 155 s.
 - **A latch still stranded at 3 ns steps.** With the off-phase clock at about 3 ns and the default reltol, one 100 mV run with the reworked feedback comparator opened the pfet at the end of an off phase at 244.6 us and never started the next on phase, with EN high, and LX rang out while the solver went on at the off clock's pace. The off latch had landed at its balance point inside a 4.7 ns step that also held the pfet's opening. Gear keeps a latch's balance point stable whenever the step is several times the latch's own time constant, so the clock only makes this rare. At 1.5 ns the same window ran through, and every converter bench now uses that clock. A run that still strands a latch shows as an off phase that never ends, so its bench times out and its row is not measured.
