@@ -71,6 +71,22 @@ The model row comes from `signoff sim signoff/calb.toml model --corner tt` on co
 
 The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 15.3 mA at 50 mV and 37.4 mA at 400 mV over the first 200 us, with reverse peaks of 0.17 and 0.03 mA; `zcd` a delay of -91.1 ns on the 40 mV/us ramp and -26.8 ns on the 80 mV/us ramp (negative is early), an early offset of 5.5 mV, a false ZC of 0.35 mV after ARM, and 14.9 uA drawn from VOUT while armed. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
 
+### Crossed corners
+
+`make crossed` ran the block benches once, outside CI, on commit 2d0edbc (the same circuits as the CI run) at the crossings of the specification's ranges in `benches/crossed.toml`: ss at -40 C on a 1.98 V rail (ss_cold_high), ff at 105 C on 1.62 V (ff_hot_low), ss transistors with low-ohm, low-capacitance passives at 105 C on 1.62 V (ss_passives_low), ff transistors with high passives at -40 C on 1.98 V (ff_passives_high) and ff at -40 C on 1.62 V (ff_cold_low). Every block still works at every crossing: the steering latch runs its whole event sequence, the feedback comparator gives exactly 2 EN edges with 4.55 to 6.58 mV of hysteresis, and the dead time reads 6.78 to 9.77 ns.
+
+| Figure | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high | ff_cold_low | Budget or row |
+|---|---|---|---|---|---|---|
+| T_ON/T_OFF, extracted core | 53.4 | 48.0 | 46.6 | 54.2 | 51.0 | at least 45 (row), 48 (budget) |
+| Current-limit peak (mA) | 35.9 | 38.3 | 36.5 | 46.1 | 37.8 | 25 to 60 |
+| LX above VOUT + 0.5 V (ns) | 222.7 | 112.3 | 125.9 | 9.5 | 120.7 | at most 20 |
+| Zero-current comparator delay, 80 mV/us (ns) | 10.4 | -29.5 | -62.8 | 15.5 | -5.9 | 40 with the 3-sigma late offset |
+| Zero-current comparator early offset (mV) | 6.58 | 4.21 | 7.19 | 3.51 | 4.12 | |
+| Current-limit trip at the sense resistor (mV) | 10.7 | 9.0 | 8.4 | 11.5 | 8.2 | at least 10 |
+| Rail idle current (uA) | 1.20 | 6.44 | 2.27 | 1.16 | 1.44 | 3 at tt (row), 2.0 (budget) |
+
+What misses there: the oscillator ratio at ss_passives_low (46.6) is below the plan's 48 for an extracted core, though above the specification's 45; the time above VOUT + 0.5 V misses as it does at the locked corners; the zero-current comparator is late by 15.5 ns at ff_passives_high, which leaves little room for its late offset; the current-limit trip falls to 8.2 to 9.0 mV at the low-rail crossings, below the 10 mV budget; and the rail idle current reaches 6.44 uA at ff_hot_low, where leakage dominates. The specification asks for the idle current at typical only. These are listed in `signoff/pending`.
+
 ## Simulation
 
 Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide, and with steps of tens of nanoseconds it ended off phases at the wrong current, read T_ON several percent off and once stranded a latch at its balance point. The converter and current-limit benches therefore add the step clocks of `benches/steps.spice`: sines on 10 pF bench nodes, which touch nothing in the converter, gated by ARM (about 1.5 ns steps through every off phase), by the on timer's ramp above 0.3 V (about 40 ns steps at the end of every on phase) and by EN at the start of every on phase. With the switching resolved this way, the rest of the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit. A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`, the longest solver step across an edge of NG. Its own tests are in `tests/` (`make unit`).
@@ -112,7 +128,7 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed. |
 | `make test` | Netlists every cell, draws the oscillator core, runs the tests of the measure and model scripts, and runs the review benches at tt beside `signoff run` of `signoff/calb.toml` over every row, corner and mismatch sample, then `signoff run` of `signoff/calb_osc_core.toml` on the drawn core, and prints the open items. This is the test command. |
 
-`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners). The last two have not been run on this design.
+`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners, recorded above). The 30 mV run has not been made on this design.
 
 The schematics in `xschem/` are the sources, drawn and edited by hand. The oscillator core's layout is drawn by the Magic script `layout/calb_osc_core.tcl`, and no GDS is kept in the project.
 
