@@ -1,7 +1,6 @@
 * run to the chosen valley and write the waveforms for benches/measure.py
 .include benches/solver.spice
 .include benches/steps.spice
-.include benches/stop.spice
 .option autostop
 .tran 1u {tstop} 0 {maxstep}
 
@@ -16,10 +15,13 @@ cwatch en_watch 0 1p
 rdelay en_watch en_late 36meg
 cdelay en_late 0 1p
 
-* one rise for the first burst, then one for each valley; autostop ends the run there
+* valleys to wait for: a whole regulation cycle at the typical corner, the first valley elsewhere;
+* one rise for the first burst, then one for each valley, and autostop ends the run there
+.param valleys = {(vdd == 1.8 && MC_MM_SWITCH == 0) ? 2 : 1}
 .meas tran t_stop when v(en_late)={vdd/2} rise={valleys + 1}
 
 .control
+* en_late is saved for the measure that autostop watches
 save v(vout) v(vesr) v(vdd) v(vin) v(lx) i(vrail) i(vgen) i(vload) i(l1) xdut.en xdut.bias_ok xdut.ng xdut.pg en_late
 run
 
