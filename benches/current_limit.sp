@@ -4,6 +4,7 @@ CALB current-limit trip at 300 mV input and 20 uA load
 .include benches/board.spice
 .include benches/solver.spice
 .include benches/steps.spice
+.include benches/edges.spice
 .ic v(vout)=1.15 v(vesr)=0
 .tran 0.1u 80u 0 {maxstep}
 

@@ -69,6 +69,7 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **The tight reltol was no longer needed.** Once the clocks resolve the switching, reltol = 1e-4 only adds points: efficiency_100mv at tt read 72.85 % at reltol = 1e-4 with 195,000 iterations, and 72.87 % at the default 1e-3 with 65,000.
 - **Load step cut before its valley.** In the clean-clone run of commit d99ae07 the load step at tt, ss_hot and ff_hot reached its 1 ms end before the output fell back to its lower threshold under 100 uA, because the reworked feedback comparator's wider hysteresis (about 11 mV at VOUT) lengthens the first burst and the fall after it. The run now ends at 2.5 ms, and autostop still ends it at its valley (1.10 to 1.76 ms).
 - **Three 50 mV runs that did not end.** In the same run, regulation_50mv at ff_hot and in mismatch samples 1 and 2 at tt had not ended after 75 minutes, while the others took 8 to 39 minutes. Their waveforms are lost with the stopped runs. A latch stranded at its balance point, as above, is suspected and not yet shown. Not yet mended.
+- **The cause: steps across the start of an off phase.** Rerun from the decks of commit 1269319 with their internal nodes saved, regulation_50mv at ff_hot stopped switching at 0.39 ms: ARM sat at 0.92 V, RUN_OFF at 0.29 V and the phase latch's inner node at 0.98 V for the 2.7 ms that followed, while the start clock held the step near 6 ns, so the run crawled on at 16,500 points per 100 us and met its limit. The same stranded state ended the last pulse of current_limit at ff_hot, and the 429 ns above VOUT + 0.5 V there came from off phases whose pfet never closed: in a 12 to 30 ns step across the start of the off phase, the weakly held detector latches of the off and pfet timers (DOFF, DPFET) landed in their set state, so zero seen was set as soon as ARMED rose and the pfet opened with 35 to 45 mA flowing. With the step limited to 1 ns the same bench reads 1.9 ns at most, and a window of 0.03 ns steps over one such off phase keeps both detectors clear, so the circuit holds. The clocks gated by ARM and by the on timer's ramp could not help, since ARM rises inside the step and ILIM ends the on phase before the ramp reaches 0.3 V at 300 mV. `benches/edges.spice` bounds the step by breakpoints from a square wave whose rate rises while the on detector or the current-limit comparator starts to move in an on phase and for about 10 ns after each edge of ARM, and adds a clock that rejects any step that lands with a logic node between the rails. The current-limit bench carries it. At 100 mV it costs about three times the Newton iterations a pulse, and it moved efficiency_100mv at tt from 72.74 % to 71.37 %, so the converter benches do not carry it yet and their figures stand with this fault open (`signoff/pending`, converter_step_control). Gating the clocks by sines of larger offset, by copies of the logic nodes on bench capacitors or by the comparator's first stage within 20 mV of its trip did not resolve the crossing: the truncation error is taken relative to the capacitor's own current, so a node that jumps inside one step justifies the step itself.
 - **Short on phases at 50 mV.** The same run counts two on phases of about 47 ns at tt and one in mismatch sample 4, each starting with about 3 mA still flowing, and two pfet closures in one off phase at ss_cold, ss_hot and sample 4. The steering latch's nodes were not saved in those runs, so the cause is not yet found.
 - **Runs stopped on the clock.** In the clean-clone run of commit f10530b, the 20 minute limit stopped regulation_50mv at tt, ff_cold and two mismatch samples, and load_step at tt and ff_cold, with more than eight runs sharing eight cores. Run again alone, the tt runs and two of the samples still had not ended their first burst after 27 to 33 minutes of analysis, and the ff_cold run stopped at an EN glitch. The benches now stop by simulated time (4 ms at 50 mV, 1 ms for the load step) within a 60 minute limit, which every run that found its valley kept well inside.
 - **A glitch taken for a burst end.** At ff_hot, EN fell once while the rail and bias were still settling, before the first on phase, and the measure took it for the end of the first burst, which made the valley read 1.1495 V from the pre-charge. The measure now looks for the first burst's end only after the first on phase, and merges EN edges closer than 2 us into one transition.
