@@ -227,8 +227,8 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - open, listed
      - regulation_50mv takes 8 to 39 minutes of analysis a run, and CI more than 30 minutes. The 30 mV bench runs outside CI.
    * - 20
-     - open, listed
-     - ``lx_high_time`` reads 8.6 ns at tt but up to 429 ns at ff_hot and 168 ns at ss_cold: the zero-current comparator opens the pfet 2 to 3 mA early, and when no on phase follows at once the body diode carries that current down.
+     - fixed
+     - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners once the current-limit bench resolves the start of each off phase (``benches/edges.spice``); the 429 ns at ff_hot and 168 ns at ss_cold came from solver steps across that start, which set the timers' detector latches so that the pfet never closed. The body diode still carries the 4 to 6 mA left when the zero-current comparator opens the pfet early, for up to 31.8 ns in one mismatch sample at ff_cold.
    * - 21
      - fixed
      - 10,400 um, 1.34 ohm and 16.6 pC drawn from VOUT per PG cycle at tt; ``dead_time`` reads 5.63 to 13.47 ns.

@@ -40,8 +40,8 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | efficiency_100mv (%) | at least 50 | 72.74 | | | | | met |
 | main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1997 | | | | | met |
 | idle_current (uA) | at most 3 | 1.588 | | | | | met |
-| current_limit, true peak (mA) | 25 to 60 | 39.1 | 27.6 | 33.8 | 48.1 | 43.9 | met |
-| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 31.0 to 36.9 | 37.9 to 51.7 | | met |
+| current_limit, true peak (mA) | 25 to 60 | 40.9 | 30.2 | 37.0 | 47.7 | 45.0 | met |
+| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 31.9 to 39.5 | 38.3 to 52.2 | | met |
 | bias_startup (us) | at most 100 | 16.1 | 24.3 | 16.2 | 15.7 | 12.1 | met |
 | osc_ratio, extracted core | at least 45 | 51.0 | 52.3 | 49.9 | 51.7 | 48.3 | met |
 | osc_ratio_mismatch, extracted core, 20 samples at tt | at least 45 | 47.6 to 52.8 | | | | | met |
@@ -63,7 +63,9 @@ The project's own rows, from the design review, in the same runs:
 | pfet_closures per off phase, 50 mV | at most 1 | 1 | 2 | 2 | 1 | not ended | unmet (also 2 in sample 4) |
 | en_edges within 2 us, 50 mV | at most 1 | 1 | 1 | 1 | 1 | not ended | unmet (not measured at ff_hot and in samples 1 and 2) |
 | en_edges_ramp, fbc bench | exactly 2 | 2 | 2 | 2 | 2 | 2 | met |
-| lx_high_time, 300 mV (ns) | at most 20 | 8.6 | 168.3 | 11.8 | 11.8 | 429.0 | unmet |
+| lx_high_time, 300 mV (ns) | at most 20 | 11.4 | 4.3 | 16.8 | 9.9 | 1.9 | met (with `benches/edges.spice`) |
+
+The lx_high_time row and the current-limit figures now come from `signoff sim signoff/calb.toml current_limit` at each corner on commit de89fd3 (schematic), whose bench carries `benches/edges.spice`; before it, the same bench read up to 429 ns at ff_hot and 168 ns at ss_cold, every such pulse an off phase whose pfet never closed after a solver step across its start. What remains is the tail after the zero-current comparator opens the pfet with 4 to 6 mA still flowing: where no on phase follows at once, the body diode carries that current down, for up to 21 ns in ff_hot sample 2 and 31.8 ns in ff_cold sample 2, which the row does not judge (it runs without mismatch). The peaks in those runs: 40.9 mA at tt, 30.2 at ss_cold, 37.0 at ss_hot, 47.7 at ff_cold and 45.0 at ff_hot; mismatch 38.3 to 52.2 mA at ff_cold and 31.9 to 39.5 mA at ss_hot. The two current-limit rows in the table above are these runs' figures.
 
 The three 50 mV runs that did not end within their limit (ff_hot and mismatch samples 1 and 2) ran for 75 minutes against 8 to 39 minutes for the runs that ended. A steering latch stranded at its balance point inside a solver step, as seen once in a 100 mV run with a slower step clock (doc/failures.md), is suspected and not yet shown. The short on phases, about 47 ns each, start with about 3 mA still flowing from the previous pulse, and their cause is not yet found.
 

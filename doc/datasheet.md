@@ -49,8 +49,8 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Efficiency | 100 mV, 50 uA, tt | | 72.7 | | % | schematic |
 | Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
-| Peak inductor current at the limit | 300 mV, corners | 27.6 | 39.1 | 48.1 | mA | schematic |
-| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | CLMIN | | CLMAX | mA | schematic |
+| Peak inductor current at the limit | 300 mV, corners | 30.2 | 40.9 | 47.7 | mA | schematic |
+| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 31.9 | | 52.2 | mA | schematic |
 | Bias start-up, from the rail ramp | | 12.1 | 16.1 | 24.3 | us | schematic |
 | T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
 | T_ON/T_OFF | 20 mismatch samples, tt | 47.6 | | 52.8 | | extracted core |
@@ -63,4 +63,4 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
 | Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The time LX spends above VOUT + 0.5 V in one pulse is 8.6 ns at tt but up to 429 ns at ff_hot, against 20 ns. Both are open.
+At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The valleys are open. The current-limit figures come from `signoff sim` of current_limit at each corner on commit de89fd3. The converter figures (valleys, load step, efficiency) come from runs whose step control does not resolve the start of each off phase; with the finer control of the current-limit bench, efficiency_100mv at tt read 71.37 % instead of 72.74 % (README, Simulation), so they stand as open. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners (schematic, `signoff sim` of current_limit on commit de89fd3, with the step control of `benches/edges.spice`), against 20 ns.
