@@ -1,8 +1,8 @@
 * step clocks
 * Logic nodes hold charges far below chgtol, so the truncation error never sees a latch or detector
 * decide, and a step of tens of nanoseconds can end an off phase at the wrong current or land a
-* latch at its balance point. A sine on a 10 pF bench node, gated by ARM, holds the step near 1.5 ns
-* through every off phase, and a slower one, gated by the on timer's ramp above 0.3 V, near 40 ns
+* latch at its balance point. A sine on a 10 pF bench node, gated by ARM, holds the step near 5 ns
+* through every off phase, and a slower one, gated by the on timer's ramp above 0.3 V, near 60 ns
 * through the last part of every on phase. A third, at the off clock's rate, covers the first 10 mV
 * of the on timer's ramp from the moment EN starts to rise, so the start of a burst is resolved
 * too, since EN can take a few hundred nanoseconds to rise. None of these
