@@ -192,7 +192,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - ``empty`` at tt peaks at 15.3 mA (50 mV) and 37.4 mA (400 mV) over the first 200 us, with reverse peaks of 0.17 and 0.03 mA, with the reworked zero-current comparator. The whole charge to 1.2 V is run by the model's testbench only.
    * - R2
      - fixed
-     - ``bias_startup`` reads at most 0.13 uA of inductor current during the rail ramp at any corner.
+     - ``bias_startup`` reads at most 0.13 uA of inductor current during its 10 us rail ramp at any corner.
    * - R3
      - fixed
      - ``current_limit_mismatch`` reads 31.0 to 36.9 mA at ss_hot and 37.9 to 51.7 mA at ff_cold over five samples each at ff_cold and ss_hot. The comparator's offset budget stays open.

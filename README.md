@@ -23,9 +23,9 @@ The controller is built around a ratioed oscillator. Two symmetric half-circuits
 
 The feedback comparator asserts EN when the divided output falls below VREF, so the output valley is regulated. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends at DONE_ON, or at ILIM once the 50 to 100 ns blanking has passed. A falling EN never shortens an on phase.
 
-In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. While BIAS_OK is low the latch is held idle.
+In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low.
 
-Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so the pfet stays open while the rail ramps up under a charged output, and a level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
+Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up. A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
 
 ## Results
 

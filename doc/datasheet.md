@@ -33,7 +33,7 @@ The feedback comparator asserts EN when the divided output falls below VREF. The
 
 In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
-While BIAS_OK is low the steering latch is held idle. The pfet's gate driver runs from VOUT, so the pfet stays open while the rail ramps up under a charged output. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
+On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
 ## Electrical characteristics
 
@@ -51,7 +51,7 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
 | Peak inductor current at the limit | 300 mV, corners | 30.2 | 40.9 | 47.7 | mA | schematic |
 | Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 31.9 | | 52.2 | mA | schematic |
-| Bias start-up, from the rail ramp | | 12.1 | 16.1 | 24.3 | us | schematic |
+| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 12.1 | 16.1 | 24.3 | us | schematic |
 | T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
 | T_ON/T_OFF | 20 mismatch samples, tt | 47.6 | | 52.8 | | extracted core |
 | Feedback comparator hysteresis at FB | corners | 4.62 | 5.57 | 6.82 | mV | schematic |
