@@ -15,6 +15,6 @@ meas tran ilim_high max v(xdut.ilim)
 echo "ilim_high = $&ilim_high"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(vdd) v(lx) i(l1) v(xdut.ng) v(xdut.bias_ok)
+wrdata waves.txt v(vout) v(vdd) v(lx) i(l1) v(xdut.ng) v(xdut.bias_ok) v(xdut.ilim)
 .endc
 .end

@@ -227,11 +227,15 @@ def pfet_closures(time, gate, pfet_gate, start):
 
 
 def limit(waves):
+    """Pulses after BIAS_OK, each from one NG rise to the next. ipeak and ipeak_min are the highest
+    and the lowest inductor peak of the pulses whose on phase ILIM ended; lx_high_ns is the longest
+    time with LX above VOUT + 0.5 V in any pulse."""
     time = column(waves, 'time')
     current = column(waves, 'i(l1)')
     lx = column(waves, 'v(lx)')
     vout = column(waves, 'v(vout)')
     gate = logic(waves, 'v(xdut.ng)')
+    trips = crossings(time, logic(waves, 'v(xdut.ilim)'), 1)
     t_bias = first_after(crossings(time, logic(waves, 'v(xdut.bias_ok)'), 1), time[0], 'rise of BIAS_OK')
     rises = [t for t in crossings(time, gate, 1) if t > t_bias]
     falls = crossings(time, gate, -1)
@@ -252,12 +256,19 @@ def limit(waves):
             'at_open': value_at(time, current, opened[0]),
             't_on': opened[0] - rise,
             'lx_high': high,
+            # ended by the current limit: ILIM rose within the on phase
+            'tripped': any(rise < t <= opened[0] for t in trips),
         })
     if not pulses:
         raise WaveError('no complete on phase after BIAS_OK')
-    worst = max(pulses, key=lambda pulse: pulse['peak'])
+    tripped = [pulse for pulse in pulses if pulse['tripped']]
+    if not tripped:
+        raise WaveError('no on phase after BIAS_OK was ended by ILIM')
+    worst = max(tripped, key=lambda pulse: pulse['peak'])
     return {
         'ipeak': 1e3 * worst['peak'],
+        'ipeak_min': 1e3 * min(pulse['peak'] for pulse in tripped),
+        'trips': len(tripped),
         'i_at_open': 1e3 * worst['at_open'],
         't_on': 1e6 * worst['t_on'],
         'vlx_peak': extreme(time, lx, t_bias, time[-1], max),

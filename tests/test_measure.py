@@ -147,9 +147,12 @@ class Regulation(unittest.TestCase):
 
 
 class Limit(unittest.TestCase):
-    def waves(self, peaks):
-        # two pulses: current ramps over the on phase and back to zero in the off phase
-        rises = [10 * US, 30 * US]
+    def waves(self, peaks, tripped=None):
+        # one pulse per peak: current ramps over the on phase and back to zero in the off phase;
+        # ILIM rises 10 ns before the nfet opens in each pulse listed as tripped
+        rises = [10 * US + 20 * US * index for index in range(len(peaks))]
+        tripped = range(len(peaks)) if tripped is None else tripped
+        end = rises[-1] + 10 * US
         current, lx = [(0, 0.0)], [(0, 0.1)]
         for rise, peak in zip(rises, peaks):
             opened = rise + 3 * US
@@ -157,29 +160,58 @@ class Limit(unittest.TestCase):
             lx += [(rise, 0.1), (rise + EDGE, 0.0), (opened, 0.0), (opened + EDGE, 2.0),
                    (opened + 0.01 * US, 2.0), (opened + 0.01 * US + EDGE, 1.25), (rise + 5 * US, 1.25),
                    (rise + 5 * US + EDGE, 0.1)]
-        current.append((40 * US, 0.0))
-        lx.append((40 * US, 0.1))
-        corner_times = [t for t, _ in current + lx]
-        grid = grid_of(1 * US, *rises, *[r + 3 * US for r in rises], *corner_times, end=40 * US)
+        current.append((end, 0.0))
+        lx.append((end, 0.1))
+        trips = [(rises[index] + 3 * US - 0.01 * US, rises[index] + 3 * US + 0.05 * US) for index in tripped]
+        corner_times = [t for t, _ in current + lx] + [t for pair in trips for t in pair]
+        grid = grid_of(1 * US, *rises, *[r + 3 * US for r in rises], *corner_times, end=end)
         return {
             'time': grid,
             'i(l1)': pwl(grid, current),
             'v(lx)': pwl(grid, lx),
             'v(vout)': [1.2] * len(grid),
             'v(vdd)': [1.8] * len(grid),
-            'v(xdut.bias_ok)': pulse_train(grid, [(1 * US, 40 * US)]),
+            'v(xdut.bias_ok)': pulse_train(grid, [(1 * US, end)]),
             'v(xdut.ng)': pulse_train(grid, [(r, r + 3 * US) for r in rises]),
+            'v(xdut.ilim)': pulse_train(grid, trips),
         }
 
     def test_peak_either_order(self):
         for peaks in ([0.03, 0.04], [0.04, 0.03]):
             figures = measure.limit(self.waves(peaks))
             self.assertAlmostEqual(figures['ipeak'], 40, places=3)
+            self.assertAlmostEqual(figures['ipeak_min'], 30, places=3)
             self.assertAlmostEqual(figures['i_at_open'], 36, delta=0.2)
             self.assertAlmostEqual(figures['t_on'], 3, places=3)
             self.assertAlmostEqual(figures['vlx_peak'], 2.0, places=6)
             self.assertAlmostEqual(figures['lx_high_ns'], 9.55, delta=0.05)
             self.assertEqual(figures['pulses'], 2)
+            self.assertEqual(figures['trips'], 2)
+
+    def test_lowest_trip_in_the_middle(self):
+        figures = measure.limit(self.waves([0.04, 0.02, 0.035]))
+        self.assertAlmostEqual(figures['ipeak'], 40, places=3)
+        self.assertAlmostEqual(figures['ipeak_min'], 20, places=3)
+
+    def test_pulse_not_ended_by_ilim_left_out(self):
+        # the highest and the lowest peaks are on phases that ILIM did not end, in both orders
+        for peaks in ([0.05, 0.03, 0.04, 0.01], [0.01, 0.04, 0.03, 0.05]):
+            untripped = [peaks.index(0.05), peaks.index(0.01)]
+            figures = measure.limit(self.waves(peaks, [i for i in range(4) if i not in untripped]))
+            self.assertAlmostEqual(figures['ipeak'], 40, places=3)
+            self.assertAlmostEqual(figures['ipeak_min'], 30, places=3)
+            self.assertEqual(figures['pulses'], 4)
+            self.assertEqual(figures['trips'], 2)
+
+    def test_no_trip_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.limit(self.waves([0.03, 0.04], []))
+
+    def test_missing_ilim_fails(self):
+        waves = self.waves([0.03, 0.04])
+        del waves['v(xdut.ilim)']
+        with self.assertRaises(measure.WaveError):
+            measure.limit(waves)
 
 
 class Hysteresis(unittest.TestCase):
