@@ -6,8 +6,9 @@ rsupply supply vdd 1
 crail vdd 0 100n
 vhalf half 0 {vdd/2}
 
-* en high for four whole cycles after bias_ok, then low
-ven en 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+* en high for at least six whole cycles after bias_ok (which rises 44 us after the rail ramp starts
+* at tt), then low
+ven en 0 pwl(0 {vdd} 110u {vdd} 110.01u 0)
 
 xbias vdd 0 ib_fbc ib_clc ib_zcd ib_osc bias_ok calb_bias
 xosc vdd 0 ib_osc run_on run_off p_on done_on done_off done_pfet calb_osc_core
@@ -37,27 +38,28 @@ rstep_on step_on 0 1meg
 
 .control
 save v(run_on) v(run_off) v(bias_ok) v(half) i(vsupply)
-tran 100n 72u
+tran 100n 130u
 
 let level = mean(v(half))
 let irail = -i(vsupply)
 
-* cycles 2 and 3 after bias_ok
+* cycles 4 and 5 after bias_ok, once the settle timer of calb_bias has charged and its inverter
+* draws no more crowbar current
 meas tran start when v(bias_ok)=$&level rise=1
-meas tran on_rise2 when v(run_on)=$&level td=$&start rise=2
-meas tran on_fall2 when v(run_on)=$&level td=$&on_rise2 fall=1
-meas tran off_fall2 when v(run_off)=$&level td=$&on_fall2 fall=1
 meas tran on_rise4 when v(run_on)=$&level td=$&start rise=4
-meas tran on_fall3 when v(run_on)=$&level td=$&start fall=3
-meas tran off_fall3 when v(run_off)=$&level td=$&on_fall3 fall=1
+meas tran on_fall4 when v(run_on)=$&level td=$&on_rise4 fall=1
+meas tran off_fall4 when v(run_off)=$&level td=$&on_fall4 fall=1
+meas tran on_rise6 when v(run_on)=$&level td=$&start rise=6
+meas tran on_fall5 when v(run_on)=$&level td=$&start fall=5
+meas tran off_fall5 when v(run_off)=$&level td=$&on_fall5 fall=1
 
 * rail charge over two whole cycles against the rest after en falls
-meas tran q_run integ irail from=$&on_rise2 to=$&on_rise4
-meas tran i_rest avg irail from=64u to=72u
+meas tran q_run integ irail from=$&on_rise4 to=$&on_rise6
+meas tran i_rest avg irail from=122u to=130u
 
-let t_on = 1e6*(on_fall2 - on_rise2 + on_fall3 - off_fall2)/2
-let t_off = 1e9*(off_fall2 - on_fall2 + off_fall3 - on_fall3)/2
-let q_timer = 1e12*(q_run - i_rest*(on_rise4 - on_rise2))/2
+let t_on = 1e6*(on_fall4 - on_rise4 + on_fall5 - off_fall4)/2
+let t_off = 1e9*(off_fall4 - on_fall4 + off_fall5 - on_fall5)/2
+let q_timer = 1e12*(q_run - i_rest*(on_rise6 - on_rise4))/2
 let rest_ua = 1e6*i_rest
 echo "t_on = $&t_on"
 echo "t_off = $&t_off"

@@ -58,7 +58,7 @@ set num_threads=1
 save v(run_on) v(run_off) v(bias_ok) v(half) v(done)
 option method=gear
 stop when v(done) > 0.5
-tran 100n 80u
+tran 100n 200u
 
 let level = mean(v(half))
 

@@ -28,55 +28,55 @@ cdamp damp 0 20f
 
 * stimulus through 1 kohm with 1 ns edges
 * en, lxhi and ilim high from 0 to 9 us while bias_ok is low, following the rail
-* normal pulse at 40 us, with zc at arm while lx is low, then lxhi and a zc after done_off,
+* normal pulse at 90 us, with zc at arm while lx is low, then lxhi and a zc after done_off,
 * the next on phase with en falling in it, and a starved off phase
-* zc glitch of 3 ns between two lxhi pulses at 60 us
-* ilim high from the start of the on phase at 70 us, which then ends at the blanking
-* lxhi held for 5 us from 81.5 us, so only the pfet timer opens the pfet
-* zc ahead of done_off at 91.6 us, so the next on phase waits for done_off
+* zc glitch of 3 ns between two lxhi pulses at 110 us
+* ilim high from the start of the on phase at 120 us, which then ends at the blanking
+* lxhi held for 5 us from 131.5 us, so only the pfet timer opens the pfet
+* zc ahead of done_off at 141.6 us, so the next on phase waits for done_off
 * zc is ignored for the first 40 ns or so of an off phase while the zcd settles, so every zc here comes later
 ven ens 0 pwl(0 0 9u {0.9*vdd} 9.001u 0
-+ 40u 0 40.001u {vdd} 42.5u {vdd} 42.501u 0
-+ 60u 0 60.001u {vdd} 62.3u {vdd} 62.301u 0
-+ 70u 0 70.001u {vdd} 70.1u {vdd} 70.101u 0
-+ 80u 0 80.001u {vdd} 82u {vdd} 82.001u 0
-+ 90u 0 90.001u {vdd} 92u {vdd} 92.001u 0)
++ 90u 0 90.001u {vdd} 92.5u {vdd} 92.501u 0
++ 110u 0 110.001u {vdd} 112.3u {vdd} 112.301u 0
++ 120u 0 120.001u {vdd} 120.1u {vdd} 120.101u 0
++ 130u 0 130.001u {vdd} 132u {vdd} 132.001u 0
++ 140u 0 140.001u {vdd} 142u {vdd} 142.001u 0)
 ren ens en 1k
 vilim ilims 0 pwl(0 0 9u {0.9*vdd} 9.001u 0
-+ 41.5u 0 41.501u {vdd} 41.53u {vdd} 41.531u 0
-+ 61.5u 0 61.501u {vdd} 61.53u {vdd} 61.531u 0
-+ 63.5u 0 63.501u {vdd} 63.53u {vdd} 63.531u 0
-+ 69.5u 0 69.501u {vdd} 70.5u {vdd} 70.501u 0
-+ 81.5u 0 81.501u {vdd} 81.53u {vdd} 81.531u 0
 + 91.5u 0 91.501u {vdd} 91.53u {vdd} 91.531u 0
-+ 93.2u 0 93.201u {vdd} 93.23u {vdd} 93.231u 0)
++ 111.5u 0 111.501u {vdd} 111.53u {vdd} 111.531u 0
++ 113.5u 0 113.501u {vdd} 113.53u {vdd} 113.531u 0
++ 119.5u 0 119.501u {vdd} 120.5u {vdd} 120.501u 0
++ 131.5u 0 131.501u {vdd} 131.53u {vdd} 131.531u 0
++ 141.5u 0 141.501u {vdd} 141.53u {vdd} 141.531u 0
++ 143.2u 0 143.201u {vdd} 143.23u {vdd} 143.231u 0)
 rilim ilims ilim 1k
 vlxhi lxhis 0 pwl(0 0 9u {0.9*vdd} 9.001u 0
-+ 41.54u 0 41.541u {vdd} 42.1u {vdd} 42.101u 0
-+ 61.54u 0 61.541u {vdd} 61.8u {vdd} 61.801u 0
-+ 61.806u 0 61.807u {vdd} 62u {vdd} 62.001u 0
-+ 81.54u 0 81.541u {vdd} 86.54u {vdd} 86.541u 0
-+ 91.54u 0 91.541u {vdd} 91.59u {vdd} 91.591u 0)
++ 91.54u 0 91.541u {vdd} 92.1u {vdd} 92.101u 0
++ 111.54u 0 111.541u {vdd} 111.8u {vdd} 111.801u 0
++ 111.806u 0 111.807u {vdd} 112u {vdd} 112.001u 0
++ 131.54u 0 131.541u {vdd} 136.54u {vdd} 136.541u 0
++ 141.54u 0 141.541u {vdd} 141.59u {vdd} 141.591u 0)
 rlxhi lxhis lxhi 1k
 vzc zcs 0 pwl(0 0
-+ 41u 0 41.001u {vdd} 41.53u {vdd} 41.531u 0
-+ 42.101u 0 42.102u {vdd} 42.15u {vdd} 42.151u 0
-+ 42.5u 0 42.501u {vdd} 56u {vdd} 56.001u 0
-+ 61u 0 61.001u {vdd} 61.53u {vdd} 61.531u 0
-+ 61.801u 0 61.802u {vdd} 61.803u {vdd} 61.804u 0
-+ 62.001u 0 62.002u {vdd} 62.05u {vdd} 62.051u 0
-+ 63u 0 63.001u {vdd} 64.5u {vdd} 64.501u 0
-+ 69.5u 0 69.501u {vdd} 71u {vdd} 71.001u 0
-+ 81u 0 81.001u {vdd} 81.53u {vdd} 81.531u 0
 + 91u 0 91.001u {vdd} 91.53u {vdd} 91.531u 0
-+ 91.591u 0 91.592u {vdd} 92u {vdd} 92.001u 0
-+ 92.7u 0 92.701u {vdd} 94.2u {vdd} 94.201u 0)
++ 92.101u 0 92.102u {vdd} 92.15u {vdd} 92.151u 0
++ 92.5u 0 92.501u {vdd} 106u {vdd} 106.001u 0
++ 111u 0 111.001u {vdd} 111.53u {vdd} 111.531u 0
++ 111.801u 0 111.802u {vdd} 111.803u {vdd} 111.804u 0
++ 112.001u 0 112.002u {vdd} 112.05u {vdd} 112.051u 0
++ 113u 0 113.001u {vdd} 114.5u {vdd} 114.501u 0
++ 119.5u 0 119.501u {vdd} 121u {vdd} 121.001u 0
++ 131u 0 131.001u {vdd} 131.53u {vdd} 131.531u 0
++ 141u 0 141.001u {vdd} 141.53u {vdd} 141.531u 0
++ 141.591u 0 141.592u {vdd} 142u {vdd} 142.001u 0
++ 142.7u 0 142.701u {vdd} 144.2u {vdd} 144.201u 0)
 rzc zcs zc 1k
 
 .control
 set num_threads=1
 save v(vdd) v(half) v(en) v(zc) v(lxhi) v(ilim) v(bias_ok) v(run_on) v(run_off) v(arm) v(n_on) v(p_on) v(damp) v(done_on) v(done_off) v(done_pfet) v(xsteer.armed)
-tran 4n 100u
+tran 4n 150u
 
 let level = mean(v(half))
 let n = length(time)
@@ -101,7 +101,7 @@ let n_rise = n_high[1,n-1] gt n_high[0,n-2]
 let p_rise = p_high[1,n-1] gt p_high[0,n-2]
 let both = (v(run_on) gt level) * off_high
 
-* on phases shorter than 1 us, the blanking sequence at 70 us excepted
+* on phases shorter than 1 us, the blanking sequence at 120 us excepted
 let k = 1
 let start = 0
 let short_on = 0
@@ -113,7 +113,7 @@ while k lt n
   end
   if n_high[k] lt n_high[k-1]
     if time[k] - start lt 1e-6
-      if (start lt 69e-6) or (start gt 72e-6)
+      if (start lt 119e-6) or (start gt 122e-6)
         let short_on = short_on + 1
       end
     end
@@ -122,62 +122,62 @@ while k lt n
 end
 let overlap = mean(both)*n
 
-* normal pulse at 40 us
-meas tran p_close_1 when v(p_on)=$&level rise=1 td=41u
-meas tran p_open_1 when v(p_on)=$&level fall=1 td=41u
-meas tran done_off_1 when v(done_off)=$&level rise=1 td=41u
-meas tran on_start_2 when v(n_on)=$&level rise=1 td=41.6u
-meas tran on_end_2 when v(n_on)=$&level fall=1 td=42.2u
+* normal pulse at 90 us
+meas tran p_close_1 when v(p_on)=$&level rise=1 td=91u
+meas tran p_open_1 when v(p_on)=$&level fall=1 td=91u
+meas tran done_off_1 when v(done_off)=$&level rise=1 td=91u
+meas tran on_start_2 when v(n_on)=$&level rise=1 td=91.6u
+meas tran on_end_2 when v(n_on)=$&level fall=1 td=92.2u
 meas tran off_end_2 when v(run_off)=$&level fall=1 td=$&on_end_2
 meas tran p_starved max v(p_on) from=$&on_end_2 to=$&off_end_2
-meas tran damp_idle find v(damp) at=57u
-let close_ns_1 = (p_close_1 - 41.5405e-6)*1e9
-let open_ns_1 = (p_open_1 - 42.1015e-6)*1e9
-let next_on_ns_1 = (on_start_2 - 42.1015e-6)*1e9
+meas tran damp_idle find v(damp) at=107u
+let close_ns_1 = (p_close_1 - 91.5405e-6)*1e9
+let open_ns_1 = (p_open_1 - 92.1015e-6)*1e9
+let next_on_ns_1 = (on_start_2 - 92.1015e-6)*1e9
 let t_on_masked = (on_end_2 - on_start_2)*1e6
 let t_off_starved = (off_end_2 - on_end_2)*1e9
-let mask1 = (t_late gt 41e-6) * (t_late lt 42e-6)
+let mask1 = (t_late gt 91e-6) * (t_late lt 92e-6)
 let closures_1 = mean(p_rise*mask1)*(n-1)
-let pass_normal = (abs(closures_1 - 1) lt 0.5) * (close_ns_1 lt 10) * (open_ns_1 lt 10) * (next_on_ns_1 lt 20) * (done_off_1 lt 42.1e-6)
-let pass_en_fall = (t_on_masked gt 4) * (on_start_2 lt 42.5e-6)
+let pass_normal = (abs(closures_1 - 1) lt 0.5) * (close_ns_1 lt 10) * (open_ns_1 lt 10) * (next_on_ns_1 lt 20) * (done_off_1 lt 92.1e-6)
+let pass_en_fall = (t_on_masked gt 4) * (on_start_2 lt 92.5e-6)
 let pass_starved = (p_starved lt 0.1) * (t_off_starved lt 300) * (damp_idle gt level)
 
-* zc glitch at 61.8 us
-meas tran p_open_3 when v(p_on)=$&level fall=1 td=61.6u
-meas tran on_start_4 when v(n_on)=$&level rise=1 td=61.6u
-let mask3 = (t_late gt 61e-6) * (t_late lt 63.4e-6)
+* zc glitch at 111.8 us
+meas tran p_open_3 when v(p_on)=$&level fall=1 td=111.6u
+meas tran on_start_4 when v(n_on)=$&level rise=1 td=111.6u
+let mask3 = (t_late gt 111e-6) * (t_late lt 113.4e-6)
 let closures_3 = mean(p_rise*mask3)*(n-1)
-let open_ns_3 = (p_open_3 - 61.8015e-6)*1e9
-let next_on_ns_3 = (on_start_4 - 61.8015e-6)*1e9
+let open_ns_3 = (p_open_3 - 111.8015e-6)*1e9
+let next_on_ns_3 = (on_start_4 - 111.8015e-6)*1e9
 let pass_glitch = (abs(closures_3 - 1) lt 0.5) * (open_ns_3 lt 10) * (next_on_ns_3 lt 20)
 
-* ilim held from the start of the on phase at 70 us
-meas tran blank_start when v(n_on)=$&level rise=1 td=69.9u
-meas tran blank_end when v(n_on)=$&level fall=1 td=69.9u
+* ilim held from the start of the on phase at 120 us
+meas tran blank_start when v(n_on)=$&level rise=1 td=119.9u
+meas tran blank_end when v(n_on)=$&level fall=1 td=119.9u
 let blanking = (blank_end - blank_start)*1e9
-meas tran limit_end when v(n_on)=$&level fall=1 td=41.4u
-let limit_ns = (limit_end - 41.5005e-6)*1e9
+meas tran limit_end when v(n_on)=$&level fall=1 td=91.4u
+let limit_ns = (limit_end - 91.5005e-6)*1e9
 let pass_limit = (blanking gt 50) * (blanking lt 100) * (limit_ns lt 10)
 
-* pfet timer at 80 us
-meas tran p_close_5 when v(p_on)=$&level rise=1 td=81u
-meas tran p_open_5 when v(p_on)=$&level fall=1 td=81u
+* pfet timer at 130 us
+meas tran p_close_5 when v(p_on)=$&level rise=1 td=131u
+meas tran p_open_5 when v(p_on)=$&level fall=1 td=131u
 let pfet_bound = (p_open_5 - p_close_5)*1e6
-let mask5 = (t_late gt 81e-6) * (t_late lt 89e-6)
+let mask5 = (t_late gt 131e-6) * (t_late lt 139e-6)
 let closures_5 = mean(p_rise*mask5)*(n-1)
 let on_after_5 = mean(n_rise*mask5)*(n-1)
 let pass_pfet_bound = (abs(closures_5 - 1) lt 0.5) * (pfet_bound gt 1.5) * (on_after_5 lt 0.5)
 
-* zc ahead of done_off at 91.59 us, the off phase still lasts T_OFF
-meas tran off_start_6 when v(run_off)=$&level rise=1 td=91.45u
-meas tran off_end_6 when v(run_off)=$&level fall=1 td=91.45u
-meas tran on_start_6 when v(n_on)=$&level rise=1 td=91.55u
-let mask6 = (t_late gt 91e-6) * (t_late lt 92e-6)
+* zc ahead of done_off at 141.59 us, the off phase still lasts T_OFF
+meas tran off_start_6 when v(run_off)=$&level rise=1 td=141.45u
+meas tran off_end_6 when v(run_off)=$&level fall=1 td=141.45u
+meas tran on_start_6 when v(n_on)=$&level rise=1 td=141.55u
+let mask6 = (t_late gt 141e-6) * (t_late lt 142e-6)
 let closures_6 = mean(p_rise*mask6)*(n-1)
 let t_off_early_zc = (off_end_6 - off_start_6)*1e9
 let next_on_ns_6 = (on_start_6 - off_end_6)*1e9
-meas tran arm_start when v(run_off)=$&level rise=1 td=91.45u
-meas tran arm_done when v(xsteer.armed)=$&level rise=1 td=91.45u
+meas tran arm_start when v(run_off)=$&level rise=1 td=141.45u
+meas tran arm_done when v(xsteer.armed)=$&level rise=1 td=141.45u
 let arming = (arm_done - arm_start)*1e9
 let pass_done_off = (abs(closures_6 - 1) lt 0.5) * (abs(t_off_early_zc - t_off_starved) lt 10) * (next_on_ns_6 lt 20)
 

@@ -175,6 +175,24 @@ Review of the revised plan
      - 10,400 um (1.34 ohm, 14.8 pC at tt) and a PG taper of 4, 24 and 160 um.
      - ``driver`` (edges, ``pg_charge``) and row ``dead_time``.
 
+Found in the converter runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - BIAS_OK released the latch before calb_clc's reference settled: first trips 20 mA at ss_cold.
+     - high
+     - A settle timer in calb_bias.
+     - Rows ``current_limit_lowest`` and ``current_limit_lowest_mismatch``.
+
 Status
 ------
 

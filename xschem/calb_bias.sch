@@ -6,8 +6,8 @@ S {}
 E {}
 T {beta multiplier, K = 4} 0 -320 0 0 0.3 0.3 {}
 T {start-up and bias ok} 580 -320 0 0 0.3 0.3 {}
-T {block currents} 1460 -320 0 0 0.3 0.3 {}
-T {oscillator branch, vgs over r} 1780 -320 0 0 0.3 0.3 {}
+T {block currents} 2100 -320 0 0 0.3 0.3 {}
+T {oscillator branch, vgs over r} 2420 -320 0 0 0.3 0.3 {}
 T {wire loads} 0 900 0 0 0.3 0.3 {}
 T {lvt W=2 L=8 units, headroom at ss_cold} 110 -250 0 0 0.2 0.2 {}
 T {four units of MN1} 10 -110 0 0 0.2 0.2 {}
@@ -20,12 +20,22 @@ T {four units in series give a quarter} 830 -250 0 0 0.2 0.2 {}
 T {of the core current as pull-up} 830 -230 0 0 0.2 0.2 {}
 T {core copy pulls X low} 830 150 0 0 0.2 0.2 {}
 T {L=2 limits crowbar on slow X} 930 -100 0 0 0.2 0.2 {}
-T {unit copies, 100 nA each at tt} 1480 -180 0 0 0.2 0.2 {}
-T {biases MA} 1930 -250 0 0 0.2 0.2 {}
-T {lvt W=0.8 L=0.5, same density as the detector} 1880 0 0 0 0.2 0.2 {}
-T {follower, sinks IB_OSC} 2090 -60 0 0 0.2 0.2 {}
-T {loop compensation} 1700 -130 0 0 0.2 0.2 {}
-T {nine units of 0.35x500 set T_ON with the timing caps} 2230 60 0 0 0.2 0.2 {}
+T {unit copies, 100 nA each at tt} 2120 -180 0 0 0.2 0.2 {}
+T {biases MA} 2570 -250 0 0 0.2 0.2 {}
+T {lvt W=0.8 L=0.5, same density as the detector} 2520 0 0 0 0.2 0.2 {}
+T {follower, sinks IB_OSC} 2730 -60 0 0 0.2 0.2 {}
+T {loop compensation} 2340 -130 0 0 0.2 0.2 {}
+T {nine units of 0.35x500 set T_ON with the timing caps} 2870 60 0 0 0.2 0.2 {}
+T {settle timer} 1240 -320 0 0 0.3 0.3 {}
+T {clears CD while OK2 is high} 1230 140 0 0 0.2 0.2 {}
+T {four units in series, a quarter} 1430 -290 0 0 0.2 0.2 {}
+T {of the core current, charge CD} 1430 -270 0 0 0.2 0.2 {}
+T {1 pF: BIAS_OK 19 to 40 us after OK2 falls,} 1430 170 0 0 0.2 0.2 {}
+T {over twice the 10 to 15 us that the current-} 1430 190 0 0 0.2 0.2 {}
+T {limit reference takes to settle at ss_cold} 1430 210 0 0 0.2 0.2 {}
+T {L=2 limits crowbar on slow D} 1590 -100 0 0 0.2 0.2 {}
+T {NOR: OK2 holds BIAS_OK low} 1800 -200 0 0 0.2 0.2 {}
+T {while the rail ramps, DB until CD is charged} 1800 -180 0 0 0.2 0.2 {}
 N 60 -200 60 -140 {}
 N 60 -140 100 -140 {}
 N 100 -170 100 -140 {}
@@ -79,46 +89,68 @@ N 1120 -10 1120 20 {}
 N 1120 20 1120 50 {}
 N 1120 20 1200 20 {}
 N 1200 20 1220 20 {}
-N 1220 -40 1220 20 {}
-N 1220 20 1220 80 {}
-N 1260 -10 1260 20 {}
-N 1260 20 1260 50 {}
-N 1260 20 1340 20 {}
-N 1520 -70 1520 -40 {}
-N 1640 -70 1640 -40 {}
-N 1760 -70 1760 -40 {}
-N 1920 -170 1920 -130 {}
-N 1920 -130 1920 -90 {}
-N 1920 -130 2000 -130 {}
-N 2000 -130 2000 -60 {}
-N 2000 -60 2040 -60 {}
-N 2080 -90 2080 -160 {}
-N 2080 -30 2080 20 {}
-N 2080 20 2200 20 {}
-N 2200 20 2200 50 {}
-N 2200 110 2200 125 {}
-N 2200 125 2200 140 {}
-N 2200 200 2200 215 {}
-N 2200 215 2200 230 {}
-N 2200 290 2200 305 {}
-N 2200 305 2200 320 {}
-N 2200 380 2200 395 {}
-N 2200 395 2200 410 {}
-N 2200 470 2200 485 {}
-N 2200 485 2200 500 {}
-N 2200 560 2200 575 {}
-N 2200 575 2200 590 {}
-N 2200 650 2200 665 {}
-N 2200 665 2200 680 {}
-N 2200 740 2200 755 {}
-N 2200 755 2200 770 {}
+N 2160 -70 2160 -40 {}
+N 2280 -70 2280 -40 {}
+N 2400 -70 2400 -40 {}
+N 2560 -170 2560 -130 {}
+N 2560 -130 2560 -90 {}
+N 2560 -130 2640 -130 {}
+N 2640 -130 2640 -60 {}
+N 2640 -60 2680 -60 {}
+N 2720 -90 2720 -160 {}
+N 2720 -30 2720 20 {}
+N 2720 20 2840 20 {}
+N 2840 20 2840 50 {}
+N 2840 110 2840 125 {}
+N 2840 125 2840 140 {}
+N 2840 200 2840 215 {}
+N 2840 215 2840 230 {}
+N 2840 290 2840 305 {}
+N 2840 305 2840 320 {}
+N 2840 380 2840 395 {}
+N 2840 395 2840 410 {}
+N 2840 470 2840 485 {}
+N 2840 485 2840 500 {}
+N 2840 560 2840 575 {}
+N 2840 575 2840 590 {}
+N 2840 650 2840 665 {}
+N 2840 665 2840 680 {}
+N 2840 740 2840 755 {}
+N 2840 755 2840 770 {}
+N 1220 20 1260 20 {}
+N 1260 20 1260 80 {}
+N 1260 80 1280 80 {}
+N 1320 50 1320 20 {}
+N 1320 20 1400 20 {}
+N 1400 -250 1400 -240 {}
+N 1400 -240 1400 -230 {}
+N 1400 -170 1400 -160 {}
+N 1400 -160 1400 -150 {}
+N 1400 -90 1400 -80 {}
+N 1400 -80 1400 -70 {}
+N 1400 -10 1400 20 {}
+N 1400 20 1480 20 {}
+N 1480 20 1540 20 {}
+N 1540 -40 1540 20 {}
+N 1540 20 1540 80 {}
+N 1580 -10 1580 20 {}
+N 1580 20 1580 50 {}
+N 1580 20 1660 20 {}
+N 1660 20 1740 20 {}
+N 1740 -40 1740 20 {}
+N 1740 20 1740 80 {}
+N 1780 -90 1780 -70 {}
+N 1780 -10 1780 20 {}
+N 1780 20 1780 50 {}
+N 1780 20 1880 20 {}
+N 1880 20 1880 50 {}
+N 1880 20 1960 20 {}
 C {devices/iopin.sym} -200 -260 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -220 0 1 {name=p2 lab=VSS}
-C {devices/iopin.sym} 1520 -40 0 0 {name=p4 lab=IB_FBC}
-C {devices/iopin.sym} 1640 -40 0 0 {name=p5 lab=IB_CLC}
-C {devices/iopin.sym} 1760 -40 0 0 {name=p6 lab=IB_ZCD}
-C {devices/iopin.sym} 2080 -160 0 0 {name=p7 lab=IB_OSC}
-C {devices/iopin.sym} 1340 20 0 0 {name=p3 lab=BIAS_OK}
+C {devices/iopin.sym} 2160 -40 0 0 {name=p4 lab=IB_FBC}
+C {devices/iopin.sym} 2280 -40 0 0 {name=p5 lab=IB_CLC}
+C {devices/iopin.sym} 2400 -40 0 0 {name=p6 lab=IB_ZCD}
+C {devices/iopin.sym} 2720 -160 0 0 {name=p7 lab=IB_OSC}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -200 0 0 {name=MP2 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 100 -230 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 100 -200 0 1 {name=l2 lab=VDD}
@@ -203,66 +235,60 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 mult=1 
 C {devices/lab_pin.sym} 1120 110 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1120 80 0 1 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 1200 20 0 1 {name=l61 lab=OK2}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=MPI3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -70 0 1 {name=l62 lab=VDD}
-C {devices/lab_pin.sym} 1260 -40 0 1 {name=l63 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 80 0 0 {name=MNI3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 110 0 1 {name=l64 lab=VSS}
-C {devices/lab_pin.sym} 1260 80 0 1 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MPO1 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l66 lab=PB}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1520 -100 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -100 0 0 {name=MPO2 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -100 0 0 {name=l69 lab=PB}
-C {devices/lab_pin.sym} 1640 -130 0 1 {name=l70 lab=VDD}
-C {devices/lab_pin.sym} 1640 -100 0 1 {name=l71 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -100 0 0 {name=MPO3 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l72 lab=PB}
-C {devices/lab_pin.sym} 1760 -130 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 1760 -100 0 1 {name=l74 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -160 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -190 0 1 {name=l75 lab=OB}
-C {devices/lab_pin.sym} 1800 -130 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=MPA L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1880 -200 0 0 {name=l77 lab=PB}
-C {devices/lab_pin.sym} 1920 -230 0 1 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 1920 -200 0 1 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 1920 -130 0 0 {name=l80 lab=OB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -60 0 0 {name=MA L=0.5 W=0.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1880 -60 0 0 {name=l81 lab=OA}
-C {devices/lab_pin.sym} 1920 -60 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l83 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 -60 0 0 {name=MB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -60 0 1 {name=l84 lab=VSS}
-C {devices/lab_pin.sym} 2200 20 0 1 {name=l85 lab=OA}
-C {sky130_fd_pr/res_high_po.sym} 2200 80 0 0 {name=RO1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 80 0 0 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} 2200 125 0 1 {name=l87 lab=OR1}
-C {sky130_fd_pr/res_high_po.sym} 2200 170 0 0 {name=RO2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 170 0 0 {name=l88 lab=VSS}
-C {devices/lab_pin.sym} 2200 215 0 1 {name=l89 lab=OR2}
-C {sky130_fd_pr/res_high_po.sym} 2200 260 0 0 {name=RO3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 260 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 2200 305 0 1 {name=l91 lab=OR3}
-C {sky130_fd_pr/res_high_po.sym} 2200 350 0 0 {name=RO4 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 350 0 0 {name=l92 lab=VSS}
-C {devices/lab_pin.sym} 2200 395 0 1 {name=l93 lab=OR4}
-C {sky130_fd_pr/res_high_po.sym} 2200 440 0 0 {name=RO5 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 440 0 0 {name=l94 lab=VSS}
-C {devices/lab_pin.sym} 2200 485 0 1 {name=l95 lab=OR5}
-C {sky130_fd_pr/res_high_po.sym} 2200 530 0 0 {name=RO6 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 530 0 0 {name=l96 lab=VSS}
-C {devices/lab_pin.sym} 2200 575 0 1 {name=l97 lab=OR6}
-C {sky130_fd_pr/res_high_po.sym} 2200 620 0 0 {name=RO7 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 620 0 0 {name=l98 lab=VSS}
-C {devices/lab_pin.sym} 2200 665 0 1 {name=l99 lab=OR7}
-C {sky130_fd_pr/res_high_po.sym} 2200 710 0 0 {name=RO8 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 710 0 0 {name=l100 lab=VSS}
-C {devices/lab_pin.sym} 2200 755 0 1 {name=l101 lab=OR8}
-C {sky130_fd_pr/res_high_po.sym} 2200 800 0 0 {name=RO9 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l102 lab=VSS}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -100 0 0 {name=MPO1 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -100 0 0 {name=l66 lab=PB}
+C {devices/lab_pin.sym} 2160 -130 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 2160 -100 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -100 0 0 {name=MPO2 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -100 0 0 {name=l69 lab=PB}
+C {devices/lab_pin.sym} 2280 -130 0 1 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 2280 -100 0 1 {name=l71 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -100 0 0 {name=MPO3 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -100 0 0 {name=l72 lab=PB}
+C {devices/lab_pin.sym} 2400 -130 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 2400 -100 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -160 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 -190 0 1 {name=l75 lab=OB}
+C {devices/lab_pin.sym} 2440 -130 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 -200 0 0 {name=MPA L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -200 0 0 {name=l77 lab=PB}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 2560 -200 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 2560 -130 0 0 {name=l80 lab=OB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -60 0 0 {name=MA L=0.5 W=0.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -60 0 0 {name=l81 lab=OA}
+C {devices/lab_pin.sym} 2560 -60 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 2560 -30 0 1 {name=l83 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -60 0 0 {name=MB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -60 0 1 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 2840 20 0 1 {name=l85 lab=OA}
+C {sky130_fd_pr/res_high_po.sym} 2840 80 0 0 {name=RO1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 80 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 2840 125 0 1 {name=l87 lab=OR1}
+C {sky130_fd_pr/res_high_po.sym} 2840 170 0 0 {name=RO2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 170 0 0 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 2840 215 0 1 {name=l89 lab=OR2}
+C {sky130_fd_pr/res_high_po.sym} 2840 260 0 0 {name=RO3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 260 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 2840 305 0 1 {name=l91 lab=OR3}
+C {sky130_fd_pr/res_high_po.sym} 2840 350 0 0 {name=RO4 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 350 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 2840 395 0 1 {name=l93 lab=OR4}
+C {sky130_fd_pr/res_high_po.sym} 2840 440 0 0 {name=RO5 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 440 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2840 485 0 1 {name=l95 lab=OR5}
+C {sky130_fd_pr/res_high_po.sym} 2840 530 0 0 {name=RO6 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 530 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 2840 575 0 1 {name=l97 lab=OR6}
+C {sky130_fd_pr/res_high_po.sym} 2840 620 0 0 {name=RO7 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 620 0 0 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 2840 665 0 1 {name=l99 lab=OR7}
+C {sky130_fd_pr/res_high_po.sym} 2840 710 0 0 {name=RO8 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 710 0 0 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 2840 755 0 1 {name=l101 lab=OR8}
+C {sky130_fd_pr/res_high_po.sym} 2840 800 0 0 {name=RO9 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 800 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 2840 830 0 1 {name=l103 lab=VSS}
 C {devices/parax_cap.sym} 0 960 0 0 {name=Cw1 gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 0 950 0 0 {name=l110 lab=PB}
 C {devices/parax_cap.sym} 100 960 0 0 {name=Cw2 gnd=VSS value=20f m=1}
@@ -289,3 +315,51 @@ C {devices/parax_cap.sym} 1100 960 0 0 {name=Cw12 gnd=VSS value=5f m=1}
 C {devices/lab_pin.sym} 1100 950 0 0 {name=l121 lab=IB_OSC}
 C {devices/parax_cap.sym} 1200 960 0 0 {name=Cw13 gnd=VSS value=5f m=1}
 C {devices/lab_pin.sym} 1200 950 0 0 {name=l122 lab=OA}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 80 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 110 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 1320 80 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -280 0 0 {name=MPD4 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -280 0 0 {name=l132 lab=PB}
+C {devices/lab_pin.sym} 1400 -310 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 1400 -280 0 1 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 1400 -240 0 1 {name=l135 lab=DP3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -200 0 0 {name=MPD3 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -200 0 0 {name=l136 lab=PB}
+C {devices/lab_pin.sym} 1400 -200 0 1 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 1400 -160 0 1 {name=l138 lab=DP2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -120 0 0 {name=MPD2 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -120 0 0 {name=l139 lab=PB}
+C {devices/lab_pin.sym} 1400 -120 0 1 {name=l140 lab=VDD}
+C {devices/lab_pin.sym} 1400 -80 0 1 {name=l141 lab=DP1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -40 0 0 {name=MPD1 L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -40 0 0 {name=l142 lab=PB}
+C {devices/lab_pin.sym} 1400 -40 0 1 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 1440 20 0 1 {name=l144 lab=D}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 50 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 80 0 1 {name=l145 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -40 0 0 {name=MPI4 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -70 0 1 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 1580 -40 0 1 {name=l147 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 80 0 0 {name=MNI4 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 110 0 1 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 1580 80 0 1 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 1660 20 0 1 {name=l150 lab=DB}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -120 0 0 {name=MPI3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -120 0 0 {name=l151 lab=OK2}
+C {devices/lab_pin.sym} 1780 -150 0 1 {name=l152 lab=VDD}
+C {devices/lab_pin.sym} 1780 -120 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1780 -80 0 1 {name=l154 lab=NS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -40 0 0 {name=MPI5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -40 0 1 {name=l155 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 80 0 0 {name=MNI5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 110 0 1 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 1780 80 0 1 {name=l157 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 80 0 0 {name=MNI3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 80 0 0 {name=l158 lab=OK2}
+C {devices/lab_pin.sym} 1880 110 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 1880 80 0 1 {name=l160 lab=VSS}
+C {devices/iopin.sym} 1960 20 0 0 {name=p3 lab=BIAS_OK}
+C {devices/parax_cap.sym} 1300 960 0 0 {name=Cw14 gnd=VSS value=5f m=1}
+C {devices/lab_pin.sym} 1300 950 0 0 {name=l161 lab=D}
+C {devices/parax_cap.sym} 1400 960 0 0 {name=Cw15 gnd=VSS value=5f m=1}
+C {devices/lab_pin.sym} 1400 950 0 0 {name=l162 lab=DB}

@@ -121,3 +121,11 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **Junction areas on the first-stage output.** The schematic's drain areas added about 8 fF to OUT1 and raised the delay at ss_cold from 1.2 to 1.73 us. The pair units are now drawn as four 0.5 um fingers, whose lower output resistance shortens the lag on a ramp, for 1.20 us.
 - **Start-up kick on FB.** While the rail ramps, the input pair's channel charge lifts FB by 15 to 25 mV, and decays with the divider's time constant. From an output of 1.19 V this makes EN fall and rise once during start-up at ss_hot and ff_hot. At ff_hot BIAS_OK reads high for 1.7 us from 0.19 us, with the rail at 38 mV, so the measure took the start-up edges for the ramp's (4 edges, both thresholds at 1.19 V). The bench now starts the output at 1.15 V, as the converter benches do.
 - **Slow-ramp thresholds past the static ones.** On the 0.1 mV/us ramp at FB the thresholds read 0.1 to 0.2 mV past those of a 0.01 mV/us ramp, so the bench's delays, taken from the slow-ramp thresholds, read 0.1 to 0.2 us short.
+
+## Current limit at start-up
+
+- **Current limit released before its reference settled.** BIAS_OK judged only the bias core, so the steering latch started on phases while calb_clc's reference was still settling. At ss_cold its mirror line PB needs 1.18 V of source-gate voltage, where the start-up helper's lvt pfet follower no longer pulls it, so PB and the gate line G settle from the 100 nA bias through the gates of the long mirror devices, 10 to 15 us after BIAS_OK. The first trips after BIAS_OK read 20.1, 22.1 and 26.0 mA against 30.2 mA later (`signoff sim signoff/calb.toml current_limit --corner ss_cold`, commit 7d48963, schematic). The bench's measure kept only the pulse with the highest peak, so the low trips were never judged; it now judges the lowest trip as well (row `current_limit_lowest`). Fix: calb_bias holds BIAS_OK low for a settle time after the core is judged established, a quarter of the core current charging 1 pF, so BIAS_OK rises 31 to 65 us after the rail ramp starts instead of 12 to 24 us, and the first trip at ss_cold reads 27.0 mA.
+- **Settle timer that let BIAS_OK follow the rail.** A first cut of the timer drove BIAS_OK through two inverters from the timer node, which starts at 0 V. Below about 0.8 V of rail the first inverter's L = 2 pfet could not hold its output high, so BIAS_OK followed the rail from 4.6 us at tt and the converter drew 0.6 mA from the output during the ramp (bias_startup, tt, schematic). The output stage is now a NOR of the old judgement (OK2, held high by its nfet-driven chain while the rail ramps) and the timer's inverter.
+- **Operating point that overflowed.** With the timer added, the direct Newton attempt of the operating point at t = 0 (rail at 0 V) reached node voltages that overflow a power in the kit's resistor model, in bias_startup at ss_cold and ff_cold and in idle at ss_cold. ngspice prints an error, which voids the run, and then finds the point by gmin stepping. `benches/solver.spice` now sets `noopiter`, so the operating point of every bench that includes it starts from gmin stepping. The current-limit bench sets it back: there, gmin stepping with the XSPICE clock of `benches/edges.spice` crashed ngspice ("corrupted size vs. prev_size") at ff_cold and ss_cold, while its direct attempt succeeds at every corner and sample run.
+- **On phases ended by a solver step.** In the current-limit bench at tt, six of 17 on phases ended at about 31 mA with ILIM, DONE_ON and ARM all low: after a 300 ns step in the on phase, the first 0.6 ns step at a breakpoint of `benches/edges.spice` landed the off latch in its set state. The highest-peak measure hid them. With bypass off the same happened; with steps held to 50 ns every on phase ended at ILIM, so the current-limit bench now runs with a 50 ns limit. The converter benches keep 1 us steps inside the on phase (converter_step_control in `signoff/pending`).
+- **First trip after an idle stretch.** Even with the reference settled, the first trip after BIAS_OK reads 5 to 11 % below the later ones (37.7 against 39.9 mA at tt, 27.0 against 29.9 mA at ss_cold), and climbs over about four pulses. Not yet explained; the lowest-trip rows judge it.
