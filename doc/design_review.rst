@@ -231,7 +231,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - calb_zcd takes its armed current from a mirror of IB, holds PG with a replica, and has no kick capacitors. Delay plus 3-sigma late offset is over 40 ns at ss_cold by the strict reading (listed).
    * - 15
      - fixed
-     - ``bias_startup`` reads 12.1 to 24.3 us over the corners.
+     - ``bias_startup`` reads 31.4 to 64.8 us over the corners, with the settle timer of case 22 (runs of the working tree committed as 1af100e).
    * - 16
      - fixed
      - calb_driver and calb_zcd both have level shifters into the rail domain.

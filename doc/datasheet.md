@@ -33,7 +33,7 @@ The feedback comparator asserts EN when the divided output falls below VREF. The
 
 In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
-On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
+On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19 to 40 us after it judges the core current established, once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up. While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
 ## Electrical characteristics
 
@@ -49,9 +49,11 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Efficiency | 100 mV, 50 uA, tt | | 72.7 | | % | schematic |
 | Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
-| Peak inductor current at the limit | 300 mV, corners | 30.2 | 40.9 | 47.7 | mA | schematic |
-| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot | 31.9 | | 52.2 | mA | schematic |
-| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 12.1 | 16.1 | 24.3 | us | schematic |
+| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, corners | 27.0 | 37.7 | 45.3 | mA | schematic |
+| Peak inductor current at the limit, highest trip | 300 mV, corners | 29.9 | 39.9 | 47.1 | mA | schematic |
+| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot, before the settle timer | 31.9 | | 52.2 | mA | schematic |
+| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, 5 samples at ss_cold | 24.4 | | 32.4 | mA | schematic |
+| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 31.4 | 43.7 | 64.8 | us | schematic |
 | T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
 | T_ON/T_OFF | 20 mismatch samples, tt | 47.6 | | 52.8 | | extracted core |
 | Feedback comparator hysteresis at FB | corners | 4.62 | 5.57 | 6.82 | mV | schematic |
@@ -63,4 +65,4 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
 | Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The valleys are open. The current-limit figures come from `signoff sim` of current_limit at each corner on commit de89fd3. The converter figures (valleys, load step, efficiency) come from runs whose step control does not resolve the start of each off phase; with the finer control of the current-limit bench, efficiency_100mv at tt read 71.37 % instead of 72.74 % (README, Simulation), so they stand as open. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners (schematic, `signoff sim` of current_limit on commit de89fd3, with the step control of `benches/edges.spice`), against 20 ns.
+At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The valleys are open. The current-limit figures and the bias start-up come from `signoff sim` runs of the working tree committed as 1af100e, which added the settle timer of BIAS_OK: current_limit and bias_startup at each corner and current_limit over five mismatch samples at ss_cold; the mismatch figures at ff_cold and ss_hot come from runs of commit de89fd3, before the timer. The lowest trip is the first after BIAS_OK; in ss_cold mismatch sample 4 it reads 24.4 mA, below the 25 mA limit, which stays open. The converter figures (valleys, load step, efficiency) come from runs whose step control does not resolve the start of each off phase; with the finer control of the current-limit bench, efficiency_100mv at tt read 71.37 % instead of 72.74 % (README, Simulation), so they stand as open. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners (schematic, the same runs of 1af100e, with the step control of `benches/edges.spice`), against 20 ns.
