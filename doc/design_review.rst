@@ -196,7 +196,7 @@ Found in the converter runs
 Status
 ------
 
-The figures come from the runs named in the README's results: the clean-clone run of commit d99ae07 and the load-step runs of commit 4183bff.
+The figures come from the runs named in the README's results, mainly the clean-clone run of commit ed67893.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - ``bias_startup`` reads at most 0.13 uA of inductor current during its 10 us rail ramp at any corner.
    * - R3
      - fixed
-     - ``current_limit_mismatch`` reads 31.0 to 36.9 mA at ss_hot and 37.9 to 51.7 mA at ff_cold over five samples each at ff_cold and ss_hot. The comparator's offset budget stays open.
+     - ``current_limit_mismatch`` reads 34.0 to 40.1 mA at ss_hot and 43.5 to 55.5 mA at ff_cold over five samples each. The comparator's offset budget stays open, and the lowest trip of ss_cold sample 4 reads 24.35 mA (listed).
    * - 10
      - fixed
      - Step clocks gated by ARM, by the on timer's ramp and by EN resolve the switching. The convergence run moves efficiency_100mv by 0.04 points and the valley by less than 0.1 mV. The longest step across an NG edge is 0.1 to 83 ns in the converter runs.
@@ -222,7 +222,7 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - ``pfet_leakage`` reads at most 0.011 uA, ``nfet_leakage`` at most 0.27 uA, both at ff_hot.
    * - 12
      - open, listed
-     - ``short_on_phases`` reads 2 at tt and 1 in mismatch sample 4 at 50 mV, on phases of about 47 ns that start with about 3 mA still flowing. Not yet explained.
+     - ``short_on_phases`` reads 0 in every 50 mV run that ended; the runs at tt, ss_hot, ff_hot and in samples 3 and 5 did not end. Before the settle timer it read 2 at tt and 1 in sample 4, on phases of about 47 ns that started with about 3 mA still flowing, not explained.
    * - 13
      - fixed at block level
      - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads 1 in the 50 mV runs that ended.
@@ -240,10 +240,10 @@ The figures come from the runs named in the README's results: the clean-clone ru
      - calb_steer holds no state on a capacitor, and the pfet bound comes from the oscillator's third half.
    * - 18
      - partly fixed
-     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 at ss_cold, ss_hot and in mismatch sample 4.
+     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 in mismatch sample 2.
    * - 19
      - open, listed
-     - regulation_50mv takes 8 to 39 minutes of analysis a run, and CI more than 30 minutes. The 30 mV bench runs outside CI.
+     - regulation_50mv takes 4 to 21 minutes of analysis a run where it ends, and CI 80 minutes. The 30 mV bench runs outside CI.
    * - 20
      - fixed
      - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners once the current-limit bench resolves the start of each off phase (``benches/edges.spice``); the 429 ns at ff_hot and 168 ns at ss_cold came from solver steps across that start, which set the timers' detector latches so that the pfet never closed. The body diode still carries the 4 to 6 mA left when the zero-current comparator opens the pfet early, for up to 31.8 ns in one mismatch sample at ff_cold.

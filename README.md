@@ -29,25 +29,25 @@ Every latch of calb_steer is static CMOS with one set and one reset, the reset w
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit d99ae07 made by `.ci/run` on a clean clone on 2026-12-20 (CI run below), except the load step at tt, ss_hot and ff_hot, which that run stopped at 1 ms before its valley and which were run again with `signoff sim` at 2.5 ms on commit 4183bff (load-step runs below). Open items are in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit ed67893 made by `.ci/run` on a clean clone on 2026-12-21 (80 minutes on eight cores, 522 CPU minutes), unless a row names another run. Open items are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| valley_50mv (V) | 1.152 to 1.248 | 1.1997 | 1.1998 | 1.1997 | 1.1994 | not ended in 75 min | unmet at ff_hot |
-| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1975 to 1.2036 (samples 3, 4, 5) | | | | | unmet (samples 1 and 2 not ended) |
+| valley_50mv (V) | 1.152 to 1.248 | not ended in 75 min | 1.1998 | not ended in 75 min | 1.1994 | not ended in 75 min | unmet at tt, ss_hot and ff_hot |
+| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.2001 to 1.2030 (samples 1, 2, 4) | | | | | unmet (samples 3 and 5 not ended) |
 | load_step_min (V) | at least 1.1 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | met |
-| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1996 | 1.1997 | 1.1996 | 1.1996 | 1.1996 | met |
-| efficiency_100mv (%) | at least 50 | 72.74 | | | | | met |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1996 | 1.1997 | 1.1995 | 1.1996 | 1.1996 | met (with `benches/edges.spice`) |
+| efficiency_100mv (%) | at least 50 | 72.92 | | | | | met |
 | main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1997 | | | | | met |
 | idle_current (uA) | at most 3 | 1.588 | | | | | met |
 | current_limit, highest trip after BIAS_OK (mA) | 25 to 60 | 39.9 | 29.9 | 36.0 | 47.1 | 44.3 | met |
-| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 31.9 to 39.5 | 38.3 to 52.2 | | met |
-| bias_startup (us) | at most 100 | 43.7 | 64.8 | 43.2 | 42.4 | 31.4 | met |
+| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | 27.5 to 35.0 (not judged) | 34.0 to 40.1 | 43.5 to 55.5 | | met |
+| bias_startup (us) | at most 100 | 43.7 | 64.8 | 43.2 | 42.4 | 31.3 | met |
 | osc_ratio, extracted core | at least 45 | 51.0 | 52.3 | 49.9 | 51.7 | 48.3 | met |
-| osc_ratio_mismatch, extracted core, 20 samples at tt | at least 45 | 47.6 to 52.8 | | | | | met |
-| osc_ratio_spread_pct | at most 20 | 5.3 | | | | | met |
-| model_agreement (points) | at most 3 | 0.33 (model 73.07 %, transistors 72.74 %) | | | | | met (model run below) |
-| efficiency_50mv (%), stretch | at least 55 | not measured (the run ends at 5 ms, before the second valley) | | | | | printed, gates nothing |
+| osc_ratio_mismatch, extracted core, 20 samples at tt | at least 45 | 47.9 to 56.8 | | | | | met |
+| osc_ratio_spread_pct | at most 20 | 5.2 | | | | | met |
+| model_agreement (points) | at most 3 | 0.15 (model 73.07 %, transistors 72.92 %) | | | | | met |
+| efficiency_50mv (%), stretch | at least 55 | not measured (the run did not end) | | | | | printed, gates nothing |
 | valley_30mv (V), stretch | 1.152 to 1.248 | not run | | | | | runs outside CI |
 
 The oscillator core's own configuration (`signoff/calb_osc_core.toml`, DRC, LVS and the extracted core's ratio at every corner) gives SIGNOFF PASS in the same CI run, with an area of 40,188 um2.
@@ -59,21 +59,21 @@ The project's own rows, from the design review, in the same runs:
 | pfet_leakage (uA) | at most 2 | 0.000004 | 0.000001 | 0.0028 | 0.000001 | 0.0111 | met |
 | nfet_leakage (uA) | at most 2 | 0.0018 | 0.000005 | 0.053 | 0.000034 | 0.266 | met |
 | dead_time, pfet open to nfet closed (ns) | 5 to 15 | 8.81 | 12.69 | 13.47 | 5.63 | 6.80 | met |
-| short_on_phases, 50 mV | 0 | 2 | 0 | 0 | 0 | not ended | unmet (also 1 in sample 4) |
-| pfet_closures per off phase, 50 mV | at most 1 | 1 | 2 | 2 | 1 | not ended | unmet (also 2 in sample 4) |
-| en_edges within 2 us, 50 mV | at most 1 | 1 | 1 | 1 | 1 | not ended | unmet (not measured at ff_hot and in samples 1 and 2) |
+| short_on_phases, 50 mV | 0 | not ended | 0 | not ended | 0 | not ended | not measured where the run did not end (0 in samples 1, 2, 4) |
+| pfet_closures per off phase, 50 mV | at most 1 | not ended | 1 | not ended | 1 | not ended | unmet (2 in sample 2) |
+| en_edges within 2 us, 50 mV | at most 1 | not ended | 1 | not ended | 1 | not ended | not measured where the run did not end (1 in samples 1, 2, 4) |
 | en_edges_ramp, fbc bench | exactly 2 | 2 | 2 | 2 | 2 | 2 | met |
 | lx_high_time, 300 mV (ns) | at most 20 | 11.4 | 4.3 | 16.8 | 8.5 | 1.9 | met (with `benches/edges.spice`) |
 | current_limit_lowest, lowest trip after BIAS_OK (mA) | 25 to 60 | 37.7 | 27.0 | 33.7 | 45.3 | 43.0 | met |
-| current_limit_lowest_mismatch (mA), 5 samples | 25 to 60 | | 24.4 to 32.4 | not run here | not run here | | unmet at ss_cold (sample 4) |
+| current_limit_lowest_mismatch (mA), 5 samples each | 25 to 60 | | 24.4 to 32.4 | 31.5 to 38.2 | 41.4 to 54.6 | | unmet at ss_cold (sample 4) |
 
-The current-limit rows, lx_high_time and bias_startup come from `signoff sim signoff/calb.toml` runs of the working tree committed as 1af100e (schematic), which added the settle timer of calb_bias: current_limit at each corner, over five mismatch samples at ss_cold, and bias_startup at each corner. The current-limit bench judges only the on phases that ILIM ended after BIAS_OK, runs to 110 us with steps held to 50 ns (Simulation), and ended every on phase at ILIM at every corner. Its lowest trip is the first after BIAS_OK: 37.7 against 39.9 mA at tt and 27.0 against 29.9 mA at ss_cold, climbing over about four pulses; before the timer, the first trip at ss_cold read 20.1 mA (commit 7d48963). Over the five samples at ss_cold the lowest trips read 24.35 to 32.42 mA and the highest 27.54 to 35.04 mA. The current_limit_mismatch row keeps the figures of the runs of commit de89fd3 (80 us, 1 us steps, before the timer), 38.3 to 52.2 mA at ff_cold and 31.9 to 39.5 mA at ss_hot. In those de89fd3 runs the diode tail after the zero-current comparator opens the pfet with 4 to 6 mA still flowing lasted up to 21 ns in ff_hot sample 2 and 31.8 ns in ff_cold sample 2, which the row does not judge (it runs without mismatch).
+The current-limit bench judges only the on phases that ILIM ended after BIAS_OK, runs to 110 us with steps held to 50 ns (Simulation), and ended every on phase at ILIM at every corner and sample. Its lowest trip is the first after BIAS_OK: 37.7 against 39.9 mA at tt and 27.0 against 29.9 mA at ss_cold, climbing over about four pulses; before the settle timer of calb_bias, the first trip at ss_cold read 20.1 mA (`signoff sim`, commit 7d48963). In ss_cold mismatch sample 4 the first trip reads 24.35 mA, below 25, and stays open (doc/failures.md). The mismatch runs at ss_cold are judged only by the lowest-trip row. Where no on phase follows at once, the body diode carries the 4 to 6 mA left when the zero-current comparator opens the pfet: in ff_cold mismatch sample 1 that reads 20.2 ns above VOUT + 0.5 V, which the lx_high_time row does not judge (it runs without mismatch).
 
-The three 50 mV runs that did not end within their limit (ff_hot and mismatch samples 1 and 2) ran for 75 minutes against 8 to 39 minutes for the runs that ended. A steering latch stranded at its balance point inside a solver step, as seen once in a 100 mV run with a slower step clock (doc/failures.md), is suspected and not yet shown. The short on phases, about 47 ns each, start with about 3 mA still flowing from the previous pulse, and their cause is not yet found.
+The five 50 mV runs that did not end (tt, ss_hot, ff_hot and samples 3 and 5) ran for 75 minutes against 4 to 21 minutes of analysis for those that ended, and samples 1 and 2, which had not ended in the clean-clone run of commit 5fa4fa5, ended here: which runs strand moves with any change, as the solver fault of converter_step_control does (doc/failures.md). With the clocks of `benches/edges.spice` added, the tt run ran to its 5 ms limit with a valley of 1.1995 V, no short on phase, one pfet closure per off phase and one EN edge, at 1,037,000 Newton iterations and 1,614 s of analysis beside the CI run (`signoff sim`, working tree of commit ed67893 with that file included; schematic).
 
-The model row comes from `signoff sim signoff/calb.toml model --corner tt` on commit 75fd4a3, since the CI run's model bench stopped on a block deck that failed to converge at a breakpoint with the reworked zero-current comparator (fixed in that commit). The model bench measures its parameters with block decks at the corner: T_ON 8.31 us, T_OFF 164 ns, nfet 0.300 and pfet 1.341 ohm, current-limit trip 39.6 mA, zero-current comparator 5.0 mV early with 37 ns delay, feedback thresholds 0.59984 and 0.60543 V at FB.
+The model bench measures its parameters with block decks at the corner: T_ON 8.31 us, T_OFF 164 ns, nfet 0.300 and pfet 1.341 ohm, current-limit trip 39.6 mA, zero-current comparator 5.0 mV early with 37 ns delay, feedback thresholds 0.59984 and 0.60543 V at FB.
 
-The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 15.3 mA at 50 mV and 37.4 mA at 400 mV over the first 200 us, with reverse peaks of 0.17 and 0.03 mA; `zcd` a delay of -91.1 ns on the 40 mV/us ramp and -26.8 ns on the 80 mV/us ramp (negative is early), an early offset of 5.5 mV, a false ZC of 0.35 mV after ARM, and 14.9 uA drawn from VOUT while armed. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
+The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 16.6 mA at 50 mV and 35.7 mA at 400 mV over the first 200 us, with reverse peaks of 0.23 and 0 mA; `zcd` a delay of -91.1 ns on the 40 mV/us ramp and -27.3 ns on the 80 mV/us ramp (negative is early), an early offset of 5.5 mV, a false ZC of 0.35 mV after ARM, and 14.9 uA drawn from VOUT while armed. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
 
 ### Crossed corners
 
@@ -109,20 +109,18 @@ The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within t
 
 ### Simulation time
 
-Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone CI run of commit d99ae07, where more than eight runs shared eight cores for most of the run, so they bound the CPU time from above, and from the load-step runs of commit 4183bff, made with three to five runs on the machine.
+Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone CI run of commit ed67893, where more than eight runs shared eight cores for most of the run, so they bound the CPU time from above.
 
 | Bench | Simulated | Pulses | Newton iterations | Points | Analysis time (s) |
 |---|---|---|---|---|---|
-| efficiency_100mv, tt | to the second valley | 51 | 101,608 | 25,082 | 225 |
-| regulation_50mv, tt | to 5 ms | 198 | 302,068 | 57,704 | 690 |
-| regulation_50mv, ss_cold and ss_hot | to the first valley | 153 and 140 | 236,238 and 191,439 | 52,298 and 42,548 | 572 and 462 |
-| regulation_50mv, ff_cold | to the first valley | 214 | 1,395,340 | 101,670 | 2,346 |
-| regulation_50mv, samples 3, 4 and 5 at tt | to the first valley | 141 to 202 | 215,403 to 315,598 | 42,260 to 56,136 | 513 to 711 |
-| regulation_50mv, ff_hot and samples 1 and 2 | not ended | | | | stopped at 4,500 |
-| load_step, ss_cold and ff_cold | to the first valley after the step | 43 and 53 | 83,121 and 350,631 | 20,069 and 30,727 | 210 and 609 |
-| load_step, tt, ss_hot and ff_hot (commit 4183bff) | to the first valley after the step, the second at tt | 35 to 61 | 62,662 to 95,137 | 16,768 to 23,326 | 116 to 168 |
+| efficiency_100mv, tt | to the second valley | 51 | 114,197 | 30,574 | 106 |
+| regulation_50mv, ss_cold | to the first valley | 154 | 254,712 | 61,101 | 268 |
+| regulation_50mv, ff_cold | to the first valley | 214 | 1,380,720 | 106,454 | 1,264 |
+| regulation_50mv, samples 1, 2 and 4 at tt | to the first valley | 131 to 204 | 236,027 to 304,903 | 49,456 to 60,671 | 239 to 324 |
+| regulation_50mv, tt, ss_hot, ff_hot and samples 3 and 5 | not ended | | | | stopped at 4,500 |
+| load_step, every corner, with `benches/edges.spice` | to the first valley after the step, the second at tt | 35 to 53 | 275,831 to 447,163 | 95,106 to 174,254 | 383 to 711 |
 
-A pulse now costs about 1,400 to 1,600 Newton iterations at tt and the ss corners, where an iteration takes about 2.3 ms, but about 6,500 at ff_cold, where the logic nodes take more iterations a point (13.7 against 5 to 6). The whole CI run took 77 minutes on eight cores, against 30, and its 50 mV runs alone take more than the 150 CPU minutes allowed for all of CI; both stay open in `signoff/pending`.
+A 50 mV pulse costs about 1,500 to 1,800 Newton iterations at tt and ss_cold but about 6,500 at ff_cold, where the logic nodes take more iterations a point; a load-step pulse with the edge control of `benches/edges.spice` costs 6,600 to 11,200. The whole CI run took 80 minutes on eight cores and 522 CPU minutes, against 30 minutes and 150 CPU minutes, and the five 50 mV runs that did not end took 75 minutes each; both stay open in `signoff/pending`.
 
 ## Use
 

@@ -37,25 +37,25 @@ On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idl
 
 ## Electrical characteristics
 
-All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit d99ae07 on a clean clone, and the load step at tt, ss_hot and ff_hot from `signoff sim` runs of commit 4183bff. The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
+All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit ed67893 on a clean clone (2026-12-21). The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output valley | 50 mV, 20 uA, tt, ss_cold, ss_hot, ff_cold (ff_hot not ended) | 1.1994 | 1.1997 | 1.1998 | V | schematic |
-| Output valley | 50 mV, 20 uA, mismatch samples 3, 4 and 5 at tt (1 and 2 not ended) | 1.1975 | | 1.2036 | V | schematic |
+| Output valley | 50 mV, 20 uA, ss_cold and ff_cold (tt, ss_hot and ff_hot not ended) | 1.1994 | | 1.1998 | V | schematic |
+| Output valley | 50 mV, 20 uA, mismatch samples 1, 2 and 4 at tt (3 and 5 not ended) | 1.2001 | | 1.2030 | V | schematic |
 | Output valley | 100 mV, 50 uA, tt | | 1.1997 | | V | schematic |
-| Valley after a 5 to 100 uA step | 100 mV, corners | 1.1996 | 1.1996 | 1.1997 | V | schematic |
+| Valley after a 5 to 100 uA step | 100 mV, corners | 1.1995 | 1.1996 | 1.1997 | V | schematic |
 | Lowest output across the step, from the 1.15 V pre-charge | 100 mV, corners | 1.1499 | | | V | schematic |
-| Efficiency | 100 mV, 50 uA, tt | | 72.7 | | % | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 72.9 | | % | schematic |
 | Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
 | Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, corners | 27.0 | 37.7 | 45.3 | mA | schematic |
 | Peak inductor current at the limit, highest trip | 300 mV, corners | 29.9 | 39.9 | 47.1 | mA | schematic |
-| Peak inductor current at the limit | 300 mV, 5 samples each at ff_cold and ss_hot, before the settle timer | 31.9 | | 52.2 | mA | schematic |
-| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, 5 samples at ss_cold | 24.4 | | 32.4 | mA | schematic |
-| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 31.4 | 43.7 | 64.8 | us | schematic |
+| Peak inductor current at the limit, highest trip | 300 mV, 5 samples each at ff_cold and ss_hot | 34.0 | | 55.5 | mA | schematic |
+| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, 5 samples each at ss_cold, ff_cold and ss_hot | 24.4 | | 54.6 | mA | schematic |
+| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 31.3 | 43.7 | 64.8 | us | schematic |
 | T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
-| T_ON/T_OFF | 20 mismatch samples, tt | 47.6 | | 52.8 | | extracted core |
+| T_ON/T_OFF | 20 mismatch samples, tt | 47.9 | | 56.8 | | extracted core |
 | Feedback comparator hysteresis at FB | corners | 4.62 | 5.57 | 6.82 | mV | schematic |
 | pfet on-resistance at V_GS = -1.2 V | corners | 1.01 | 1.34 | 2.17 | ohm | schematic |
 | nfet on-resistance | corners | 0.206 | 0.300 | 0.419 | ohm | schematic |
@@ -65,4 +65,4 @@ All figures come from the schematic, with the oscillator core simulated from the
 | Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
 | Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-At ff_hot and in mismatch samples 1 and 2 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured. The valleys are open. The current-limit figures and the bias start-up come from `signoff sim` runs of the working tree committed as 1af100e, which added the settle timer of BIAS_OK: current_limit and bias_startup at each corner and current_limit over five mismatch samples at ss_cold; the mismatch figures at ff_cold and ss_hot come from runs of commit de89fd3, before the timer. The lowest trip is the first after BIAS_OK; in ss_cold mismatch sample 4 it reads 24.4 mA, below the 25 mA limit, which stays open. The converter figures (valleys, load step, efficiency) come from runs whose step control does not resolve the start of each off phase; with the finer control of the current-limit bench, efficiency_100mv at tt read 71.37 % instead of 72.74 % (README, Simulation), so they stand as open. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners (schematic, the same runs of 1af100e, with the step control of `benches/edges.spice`), against 20 ns.
+At tt, ss_hot, ff_hot and in mismatch samples 3 and 5 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured, and the valleys stay open; with the finer step control of `benches/edges.spice` the run at tt gave 1.1995 V (README). The lowest trip at the current limit is the first after BIAS_OK; in ss_cold mismatch sample 4 it reads 24.4 mA, below the 25 mA limit, which stays open. The converter figures of the 50 and 100 mV runs come from runs whose step control does not resolve the start of each off phase; with the finer control, efficiency_100mv at tt read 71.37 % instead of 72.74 % in an earlier comparison (README, Simulation), so they stand as open. The load step and the current limit carry the finer control. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners, against 20 ns.
