@@ -5,9 +5,6 @@ CALB current-limit trip at 300 mV input and 20 uA load
 .include benches/solver.spice
 .include benches/steps.spice
 .include benches/edges.spice
-* this bench keeps the direct Newton attempt of the operating point that benches/solver.spice skips:
-* gmin stepping with the XSPICE clock of benches/edges.spice crashed ngspice (doc/failures.md)
-.option noopiter=0
 .ic v(vout)=1.15 v(vesr)=0
 * BIAS_OK rises 31 to 65 us after the rail ramp starts (bias_startup), so 110 us leaves at least
 * ten pulses. Steps are held to 50 ns: after a 300 ns step in an on phase, the first 0.6 ns step at a

@@ -13,8 +13,11 @@
 *   detector's first inverter (DONA) or the current-limit comparator's second stage (OUT2) starts
 *   to move in an on phase, tens of nanoseconds before DONE_ON or ILIM, and for about 10 ns after
 *   each edge of ARM, while the switches and the timers' detectors settle.
-* The converter benches do not carry it yet: it costs about three times the Newton iterations a
-* pulse (README, Simulation).
+* load_step carries it too; the other converter benches do not yet: it costs about three times the
+* Newton iterations a pulse (README, Simulation).
+* benches including this file keep the direct Newton attempt of the operating point that
+* benches/solver.spice skips: gmin stepping with the XSPICE clock below crashed ngspice (doc/failures.md)
+.option noopiter=0
 .param edgeclock=1e10
 .func mid(x) {max(min(x - 0.1, vdd - 0.1 - x), 0)}
 bstep_edge step_edge_source 0 v = sin(edgeclock*time) * 2 * max(v(xdut.bias_ok) - 0.9, 0) * (
