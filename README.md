@@ -23,9 +23,9 @@ The controller is built around a ratioed oscillator. Two symmetric half-circuits
 
 The feedback comparator asserts EN when the divided output falls below VREF, so the output valley is regulated. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends at DONE_ON, or at ILIM once the 50 to 100 ns blanking has passed. A falling EN never shortens an on phase.
 
-In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low. calb_bias raises BIAS_OK a settle time after it judges the core current established (a quarter of the core current charging 1 pF, 19 to 40 us), so that the reference of the current-limit comparator has settled before the first on phase.
+In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low. calb_bias raises BIAS_OK a settle time after it judges the core current established (a quarter of the core current charging 1 pF, 19.2 to 40.5 us later than before (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic)), so that the reference of the current-limit comparator has settled before the first on phase.
 
-Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19 to 40 us). A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
+Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
 
 ## Results
 
@@ -94,7 +94,7 @@ What misses there: the oscillator ratio at ss_passives_low (46.6) is below the p
 
 ## Simulation
 
-Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide, and with steps of tens of nanoseconds it ended off phases at the wrong current, read T_ON several percent off and once stranded a latch at its balance point. The converter and current-limit benches therefore add the step clocks of `benches/steps.spice`: sines on 10 pF bench nodes, which touch nothing in the converter, gated by ARM (steps of 5.3 ns median through the off phases of current_limit at tt and ff_hot, read from that bench's time points on commit 1269319; earlier text said 1.5 ns, which was an estimate), by the on timer's ramp above 0.3 V (55 to 80 ns steps at the end of every on phase, efficiency_100mv at tt, same commit) and by EN at the start of every on phase. These clocks do not resolve the start of an off phase, which comes inside one step of 2 to 30 ns: ARM rises inside the step, and at 300 mV ILIM ends the on phase before the on timer's ramp reaches 0.3 V. In such a step the weakly held detector latches of the off and pfet timers can land in their set state, which opens the pfet at once with the whole current flowing, and a latch can land at its balance point and stay there (doc/failures.md): this is what held LX above VOUT + 0.5 V for 429 ns at ff_hot and what stopped the 50 mV run at ff_hot. The current-limit bench therefore also carries `benches/edges.spice`: breakpoints from a square wave, up to one a nanosecond, while the on detector's first inverter or the current-limit comparator's second stage starts to move in an on phase and for about 10 ns after each edge of ARM, and a clock that rejects any step that lands with a logic node between the rails. With it, current_limit at ff_hot read 1.9 ns above VOUT + 0.5 V and 45.0 mA (schematic, `signoff sim signoff/calb.toml current_limit --corner ff_hot` on the working tree committed as de89fd3), against 1.9 ns and 44.6 mA with the step limited to 1 ns; with the 50 ns limit below and the settle timer it reads 1.9 ns and 44.3 mA (CI run of ed67893). load_step carries it as well, since without it the load-step run at ss_hot stopped switching after 19 pulses in the clean-clone run of commit b94e3ee; the other converter benches do not carry it yet: efficiency_100mv at tt with it read 71.37 % and 1.1997 V over 55 pulses, at 283,710 Newton iterations and 83,499 points (996 s of analysis with seven other runs on the machine), against 72.74 % at 101,608 iterations without it, so the converter figures below come from runs that do not resolve the start of each off phase, and that stays open in `signoff/pending`. In a 60 us window at tt with four whole pulses (deck of that run, cut short), the 10 ns after each ARM edge took about 200 points a pulse, the on detector's window about 150, and the rejection clock about 370, against about 490 points a pulse for the whole pulse before: each breakpoint costs several points, since the solver restarts at first order after it. Without the rejection clock the same window gave the same four pulses within 0.02 mA and 3 ns of T_ON. Tightened twofold (reltol and chgtol halved, every clock and the square wave twice as fast), the same efficiency_100mv deck read 71.39 % and 1.1997 V over 56 pulses, at 590,874 iterations and 1,912 s beside the CI run, so this control meets the convergence criterion (0.02 points, under 0.1 mV) where the convergence run below, made with the clocks of `benches/steps.spice` alone, compared two controls that both step across the start of each off phase. With those clocks, regulation_50mv at ff_hot, which never ends with the clocks of `benches/steps.spice` alone, ended at 4.47 ms with a valley of 1.1992 V, no short on phase, one pfet closure per off phase and one EN edge, at 1,036,200 Newton iterations over 219 pulses and 3,700 s of analysis beside the CI run (working tree after commit 1269319, with the clocks of `benches/edges.spice` and without the on-timer clock; schematic). The current-limit bench also holds its steps to 50 ns: after a 300 ns step inside an on phase, the first 0.6 ns step at one of those breakpoints landed the off latch in its set state with ILIM and DONE_ON low, which ended six of 17 on phases at tt at about 31 mA (commit 1af100e's working tree, doc/failures.md); the converter benches keep 1 us steps there. `benches/solver.spice` starts the operating point at t = 0 from gmin stepping (`noopiter`), since the direct Newton attempt overflowed a power in the kit's resistor model at some corners, which ngspice reports as an error; the current-limit bench keeps the direct attempt, because gmin stepping with its XSPICE clock crashed ngspice. Outside the switching the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit. A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`, the longest solver step across an edge of NG. Its own tests are in `tests/` (`make unit`).
+Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide, and with steps of tens of nanoseconds it ended off phases at the wrong current, read T_ON several percent off and once stranded a latch at its balance point. The converter and current-limit benches therefore add the step clocks of `benches/steps.spice`: sines on 10 pF bench nodes, which touch nothing in the converter, gated by ARM (steps of 5.3 ns median through the off phases of current_limit at tt and ff_hot, read from that bench's time points on commit 1269319; earlier text said 1.5 ns, which was an estimate), by the on timer's ramp above 0.3 V (55 to 80 ns steps at the end of every on phase, efficiency_100mv at tt, same commit) and by EN at the start of every on phase. These clocks do not resolve the start of an off phase, which comes inside one step of 2 to 30 ns: ARM rises inside the step, and at 300 mV ILIM ends the on phase before the on timer's ramp reaches 0.3 V. In such a step the weakly held detector latches of the off and pfet timers can land in their set state, which opens the pfet at once with the whole current flowing, and a latch can land at its balance point and stay there (doc/failures.md): this is what held LX above VOUT + 0.5 V for 429 ns at ff_hot and what stopped the 50 mV run at ff_hot. The current-limit bench therefore also carries `benches/edges.spice`: breakpoints from a square wave, up to one a nanosecond, while the on detector's first inverter or the current-limit comparator's second stage starts to move in an on phase and for about 10 ns after each edge of ARM, and a clock that rejects any step that lands with a logic node between the rails. With it, current_limit at ff_hot read 1.9 ns above VOUT + 0.5 V and 45.0 mA (schematic, `signoff sim signoff/calb.toml current_limit --corner ff_hot` on the working tree committed as de89fd3), against 1.9 ns and 44.6 mA with the step limited to 1 ns; with the 50 ns limit below and the settle timer it reads 1.9 ns and 44.3 mA (CI run of ed67893). load_step carries it as well, since without it the load-step run at ss_hot stopped switching after 19 pulses in the clean-clone run of commit b94e3ee; the other converter benches do not carry it yet: efficiency_100mv at tt with it read 71.37 % and 1.1997 V over 55 pulses, at 283,710 Newton iterations and 83,499 points (996 s of analysis with seven other runs on the machine), against 72.74 % at 101,608 iterations without it, so the converter figures below come from runs that do not resolve the start of each off phase, and that stays open in `signoff/pending`. In a 60 us window at tt with four whole pulses (deck of that run, cut short), the 10 ns after each ARM edge took about 200 points a pulse, the on detector's window about 150, and the rejection clock about 370, against about 490 points a pulse for the whole pulse before: each breakpoint costs several points, since the solver restarts at first order after it. Without the rejection clock the same window gave the same four pulses within 0.02 mA and 3 ns of T_ON. Tightened twofold (reltol and chgtol halved, every clock and the square wave twice as fast), the same efficiency_100mv deck read 71.39 % and 1.1997 V over 56 pulses, at 590,874 iterations and 1,912 s beside the CI run, so this control meets the convergence criterion (0.02 points, under 0.1 mV) where the convergence run below, made with the clocks of `benches/steps.spice` alone, compared two controls that both step across the start of each off phase. With those clocks, regulation_50mv at ff_hot, which never ends with the clocks of `benches/steps.spice` alone, ended at 4.47 ms with a valley of 1.1992 V, no short on phase, one pfet closure per off phase and one EN edge, at 1,036,200 Newton iterations over 219 pulses and 3,700 s of analysis beside the CI run (working tree after commit 1269319, with the clocks of `benches/edges.spice` and without the on-timer clock; schematic). The current-limit bench also holds its steps to 50 ns: after a 300 ns step inside an on phase, the first 0.6 ns step at one of those breakpoints landed the off latch in its set state with ILIM and DONE_ON low, which ended six of 17 on phases at tt at about 31 mA (commit 1af100e's working tree, doc/failures.md); the converter benches keep 1 us steps there. `benches/solver.spice` starts the operating point at t = 0 from gmin stepping (`noopiter`), since the direct Newton attempt overflowed a power in the kit's resistor model at some corners, which ngspice reports as an error; `benches/edges.spice` keeps the direct attempt for the benches that include it (current_limit and load_step), because gmin stepping with its XSPICE clock crashed ngspice in current_limit; load_step adds a 0 V start for the floating nodes of the settle timer. Outside the switching the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit. A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`, the longest solver step across an edge of NG. Its own tests are in `tests/` (`make unit`).
 
 ### Convergence run
 

@@ -33,7 +33,7 @@ The feedback comparator asserts EN when the divided output falls below VREF. The
 
 In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
-On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19 to 40 us after it judges the core current established, once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19 to 40 us). While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
+On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19.2 to 40.5 us later than its judgement of the core current alone (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic), once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
 ## Electrical characteristics
 

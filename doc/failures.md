@@ -124,9 +124,9 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 
 ## Current limit at start-up
 
-- **Current limit released before its reference settled.** BIAS_OK judged only the bias core, so the steering latch started on phases while calb_clc's reference was still settling. At ss_cold its mirror line PB needs 1.18 V of source-gate voltage, where the start-up helper's lvt pfet follower no longer pulls it, so PB and the gate line G settle from the 100 nA bias through the gates of the long mirror devices, 10 to 15 us after BIAS_OK. The first trips after BIAS_OK read 20.1, 22.1 and 26.0 mA against 30.2 mA later (`signoff sim signoff/calb.toml current_limit --corner ss_cold`, commit 7d48963, schematic). The bench's measure kept only the pulse with the highest peak, so the low trips were never judged; it now judges the lowest trip as well (row `current_limit_lowest`). Fix: calb_bias holds BIAS_OK low for a settle time after the core is judged established, a quarter of the core current charging 1 pF, so BIAS_OK rises 31 to 65 us after the rail ramp starts instead of 12 to 24 us, and the first trip at ss_cold reads 27.0 mA.
+- **Current limit released before its reference settled.** BIAS_OK judged only the bias core, so the steering latch started on phases while calb_clc's reference was still settling. At ss_cold its mirror line PB needs 1.18 V of source-gate voltage, where the start-up helper's lvt pfet follower no longer pulls it, so PB and the gate line G settle from the 100 nA bias through the gates of the long mirror devices, 10 to 15 us after BIAS_OK. The first trips after BIAS_OK read 20.1, 22.1 and 26.0 mA against 30.2 mA later (`signoff sim signoff/calb.toml current_limit --corner ss_cold`, commit 7d48963, schematic). The bench's measure kept only the pulse with the highest peak, so the low trips were never judged; it now judges the lowest trip as well (row `current_limit_lowest`). Fix: calb_bias holds BIAS_OK low for a settle time after the core is judged established, a quarter of the core current charging 1 pF, so BIAS_OK rises 31.3 to 64.8 us after the rail ramp starts instead of 12.1 to 24.3 us (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic), and the first trip at ss_cold reads 27.0 mA (clean-clone run of commit ed67893).
 - **Settle timer that let BIAS_OK follow the rail.** A first cut of the timer drove BIAS_OK through two inverters from the timer node, which starts at 0 V. Below about 0.8 V of rail the first inverter's L = 2 pfet could not hold its output high, so BIAS_OK followed the rail from 4.6 us at tt and the converter drew 0.6 mA from the output during the ramp (bias_startup, tt, schematic). The output stage is now a NOR of the old judgement (OK2, held high by its nfet-driven chain while the rail ramps) and the timer's inverter.
-- **Operating point that overflowed.** With the timer added, the direct Newton attempt of the operating point at t = 0 (rail at 0 V) reached node voltages that overflow a power in the kit's resistor model, in bias_startup at ss_cold and ff_cold and in idle at ss_cold. ngspice prints an error, which voids the run, and then finds the point by gmin stepping. `benches/solver.spice` now sets `noopiter`, so the operating point of every bench that includes it starts from gmin stepping. The current-limit bench sets it back: there, gmin stepping with the XSPICE clock of `benches/edges.spice` crashed ngspice ("corrupted size vs. prev_size") at ff_cold and ss_cold, while its direct attempt succeeds at every corner and sample run.
-- **On phases ended by a solver step.** In the current-limit bench at tt, six of 17 on phases ended at about 31 mA with ILIM, DONE_ON and ARM all low: after a 300 ns step in the on phase, the first 0.6 ns step at a breakpoint of `benches/edges.spice` landed the off latch in its set state. The highest-peak measure hid them. With bypass off the same happened; with steps held to 50 ns every on phase ended at ILIM, so the current-limit bench now runs with a 50 ns limit. The converter benches keep 1 us steps inside the on phase (converter_step_control in `signoff/pending`).
-- **First trip after an idle stretch.** Even with the reference settled, the first trip after BIAS_OK reads 5 to 11 % below the later ones (37.7 against 39.9 mA at tt, 27.0 against 29.9 mA at ss_cold), and climbs over about four pulses. At ss_cold the mirror line PB of calb_clc jumps 14 mV towards the rail as CLC_ON rises in the first on phase, which lowers the reference current, and recovers over microseconds; in later pulses it starts lower and jumps about 10 mV. In a deck made from the clc block bench for this (eight 3 us on phases after 40 us with CLC_ON low, on a 4 mV/us sense ramp; not kept in the project), at ss_cold, as CLC_ON rises, PB rises 14.7 mV while the source node SWS of 23 mirror units rises 0.125 V to the rail and the drains SWA and SWR of 21 further units fall 0.405 and 0.234 V from it: the source step lifts PB through the units' gate-source capacitance and the drain steps pull it down, and the source step wins. PB then recovers over microseconds from its 100 nA diode. Its eight on phases trip at 9.64, 10.41, 10.59 and then 10.65 mV. A capacitor from PB to ONB, which falls as CLC_ON rises, turns it round with 0.1 pF already (12.15 against 11.28 mV) and moves every trip by 6 %, so it would have to match a charge of about 0.1 pC within tens of femtofarads at every corner; it was tried in that deck only and not taken. In ss_cold mismatch sample 4 this first trip falls to 24.35 mA, below 25 (listed).
-- **Load step stranded after the timer.** In the clean-clone run of commit b94e3ee, whose only change to the converter benches was the later BIAS_OK and `noopiter`, load_step at ss_hot stopped switching after 19 pulses at 0.23 ms and crawled on to its 2.5 ms limit (1,024,828 Newton iterations), and regulation_50mv did not end within an hour at tt, ss_hot and in mismatch samples 3 and 5, while samples 1 and 2, which had never ended before, did. Which runs strand moves with any change, as a solver fault does. load_step now carries `benches/edges.spice`, with the direct operating-point attempt and a start (`.nodeset`) of 0 V for the floating nodes of the settle timer, which kept the direct attempt at ff_cold from the overflow; all five corners then end (350 to 608 s of analysis).
+- **Operating point that overflowed.** With the timer added, the direct Newton attempt of the operating point at t = 0 (rail at 0 V) reached node voltages that overflow a power in the kit's resistor model, in bias_startup at ss_cold and ff_cold and in idle at ss_cold. ngspice prints an error, which voids the run, and then finds the point by gmin stepping. `benches/solver.spice` now sets `noopiter`, so the operating point of every bench that includes it starts from gmin stepping. `benches/edges.spice` sets it back for the benches that include it (current_limit and load_step): gmin stepping with its XSPICE clock crashed ngspice ("corrupted size vs. prev_size") at ff_cold and ss_cold, in current_limit, while the direct attempt there succeeds at every corner and sample run.
+- **On phases ended by a solver step.** In the current-limit bench at tt (`signoff sim` on the working tree committed as 1af100e), six of 17 on phases ended at about 31 mA with ILIM, DONE_ON and ARM all low: after a 300 ns step in the on phase, the first 0.6 ns step at a breakpoint of `benches/edges.spice` landed the off latch in its set state. The highest-peak measure hid them. With bypass off the same happened; with steps held to 50 ns every on phase ended at ILIM, so the current-limit bench now runs with a 50 ns limit. The converter benches keep 1 us steps inside the on phase (converter_step_control in `signoff/pending`).
+- **First trip after an idle stretch.** Even with the reference settled, the first trip after BIAS_OK reads 5 to 11 % below the later ones (37.7 against 39.9 mA at tt, 27.0 against 29.9 mA at ss_cold, clean-clone run of commit ed67893), and climbs over about four pulses. At ss_cold the mirror line PB of calb_clc jumps 14 mV towards the rail as CLC_ON rises in the first on phase, which lowers the reference current, and recovers over microseconds; in later pulses it starts lower and jumps about 10 mV. In a deck made from the clc block bench for this (eight 3 us on phases after 40 us with CLC_ON low, on a 4 mV/us sense ramp; not kept in the project), at ss_cold, as CLC_ON rises, PB rises 14.7 mV while the source node SWS of 23 mirror units rises 0.125 V to the rail and the drains SWA and SWR of 21 further units fall 0.405 and 0.234 V from it: the source step lifts PB through the units' gate-source capacitance and the drain steps pull it down, and the source step wins. PB then recovers over microseconds from its 100 nA diode. Its eight on phases trip at 9.64, 10.41, 10.59 and then 10.65 mV. A capacitor from PB to ONB, which falls as CLC_ON rises, turns it round with 0.1 pF already (12.15 against 11.28 mV) and moves every trip by 6 %, so it would have to match a charge of about 0.1 pC within tens of femtofarads at every corner; it was tried in that deck only and not taken. In ss_cold mismatch sample 4 this first trip falls to 24.35 mA, below 25 (listed).
+- **Load step stranded after the timer.** In the clean-clone run of commit b94e3ee, whose only change to the converter benches was the later BIAS_OK and `noopiter`, load_step at ss_hot stopped switching after 19 pulses at 0.23 ms and crawled on to its 2.5 ms limit (1,024,828 Newton iterations), and regulation_50mv did not end within an hour at tt, ss_hot and in mismatch samples 3 and 5, while samples 1 and 2, which had never ended before, did. Which runs strand moves with any change, as a solver fault does. load_step now carries `benches/edges.spice`, with the direct operating-point attempt and a start (`.nodeset`) of 0 V for the floating nodes of the settle timer, which kept the direct attempt at ff_cold from the overflow; all five corners then end (383 to 711 s of analysis in the clean-clone run of commit ed67893).
