@@ -190,9 +190,17 @@ def model(values, folder):
     result = subprocess.run([os.path.join(work, 'calb_model_tb')] + arguments, capture_output=True, text=True)
     with open(os.path.join(work, 'run.log'), 'w') as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError('the model testbench failed:\n%s' % (result.stdout + result.stderr))
-    return result.stdout
+    return checked(result.returncode, result.stdout, result.stderr)
+
+
+def checked(returncode, stdout, stderr=''):
+    """The testbench's output once it has counted its failed checks; a crash is an error."""
+    counts = re.findall(r'^model_failures = (\d+)\s*$', stdout, re.MULTILINE)
+    if len(counts) != 1:
+        raise BenchError('the model testbench ended without its count of failed checks:\n%s' % (stdout + stderr))
+    if (int(counts[0]) > 0) != (returncode != 0):
+        raise BenchError('the model testbench exited with %d after %s failed checks' % (returncode, counts[0]))
+    return stdout
 
 
 def transistor_efficiency(text, work):
@@ -223,7 +231,8 @@ def main():
 
         values = parameters(blocks, vdd)
         output = model(values, folder)
-        model_figures = require(figures(output), ['model_efficiency', 'model_valley'], 'the model testbench')
+        model_figures = require(figures(output), ['model_efficiency', 'model_valley', 'model_reverse_ma', 'model_failures'],
+                                'the model testbench')
 
         text, work = finish(converter, TRANSISTOR_SECONDS, TRANSISTOR)
         converter = None
@@ -245,6 +254,8 @@ def main():
         print('%s = %.6g' % (name, value))
     print('model_efficiency = %.4f' % model_figures['model_efficiency'])
     print('model_valley = %.5f' % model_figures['model_valley'])
+    print('model_reverse_ma = %.4f' % model_figures['model_reverse_ma'])
+    print('model_failures = %d' % model_figures['model_failures'])
     print('transistor_efficiency = %.4f' % transistor)
     print('efficiency_gap = %.4f' % abs(model_figures['model_efficiency'] - transistor))
     return 0

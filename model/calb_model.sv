@@ -73,6 +73,7 @@ module calb_model (
   output logic en,
   output real  vcap,
   output real  peak,
+  output real  reverse,
   output real  valley,
   output real  e_load,
   output real  e_source,
@@ -149,13 +150,19 @@ module calb_model (
     conduct(vin, r, duration, 1'b0);
   endtask
 
+  // a reverse current back through the nfet's body diode, toward zero for at most duration
+  task automatic return_tail(input real duration);
+    real r_return;
+    r_return = r_source + r_dcr + 2 * r_metal;
+    conduct(vin + v_diode, r_return, shorter(reach(current, vin + v_diode, r_return, 0.0), duration), 1'b0);
+  endtask
+
   // body diode until the pfet closes, pfet until zero current and its delay or the pfet bound,
-  // then a body diode again for what the early or late opening left
+  // then a body diode again for what an early opening left
   task automatic off_phase();
-    real began, r_path, r_return, to_zero;
+    real began, r_path, to_zero;
     began = $realtime;
     r_path = r_source + r_dcr + 2 * r_metal + r_esr;
-    r_return = r_source + r_dcr + 2 * r_metal;
 
     conduct(vin - resting() - v_diode, r_path,
             shorter(t_close, reach(current, vin - resting() - v_diode, r_path, 0.0)), 1'b1);
@@ -165,11 +172,15 @@ module calb_model (
       conduct(vin - resting(), r_path + r_pfet, shorter(to_zero + t_zc, pfet_bound * t_on), 1'b1);
     end
 
-    if (current > 0)
+    // a late opening leaves a reverse current, which the next on phase takes over if it starts at once
+    if (current > 0) begin
       conduct(vin - resting() - v_diode, r_path, reach(current, vin - resting() - v_diode, r_path, 0.0), 1'b1);
-    else if (current < 0)
-      conduct(vin + v_diode, r_return, reach(current, vin + v_diode, r_return, 0.0), 1'b0);
-    current = 0;
+      current = 0;
+    end else if (current < 0) begin
+      if (-current > reverse) reverse = -current;
+      if ($realtime - began < t_off) return_tail(t_off - ($realtime - began));
+      if (current > -1e-9) current = 0;
+    end
 
     // pfet gate and armed comparator, both from the output
     vcap -= (q_out + i_arm * ($realtime - began)) / c_out;
@@ -182,6 +193,7 @@ module calb_model (
     en = 0;
     current = 0;
     peak = 0;
+    reverse = 0;
     valley = 0;
     e_load = 0;
     e_source = 0;
@@ -208,6 +220,8 @@ module calb_model (
                    : opened + ($realtime - opened) * (2 * fb_high - level) / (resting() - level)) + t_fb;
       end
 
+      if (current < 0) return_tail(NEVER);
+      current = 0;
       valley = lowest;
       lowest = resting();
       en = 0;

@@ -35,6 +35,7 @@ module calb_model_tb;
   logic start = 0;
   real efficiency [INPUTS][LOADS];
   real valley [INPUTS][LOADS];
+  real reverse [INPUTS][LOADS];
   bit done [INPUTS][LOADS];
   real rise_time [2];
   real rise_valley [2];
@@ -45,11 +46,11 @@ module calb_model_tb;
   for (genvar row = 0; row < INPUTS; row++) begin : map_row
     for (genvar column = 0; column < LOADS; column++) begin : map_point
       logic en;
-      real vcap, last_valley, e_load, e_source, e_rail;
+      real vcap, last_valley, last_reverse, e_load, e_source, e_rail;
 
       calb_model dut (
         .start(start), .vin(input_at(row)), .iload(load_at(column)), .vout_start(1.15),
-        .en(en), .vcap(vcap), .peak(), .valley(last_valley),
+        .en(en), .vcap(vcap), .peak(), .reverse(last_reverse), .valley(last_valley),
         .e_load(e_load), .e_source(e_source), .e_rail(e_rail)
       );
 
@@ -68,6 +69,7 @@ module calb_model_tb;
         @(posedge en);
         efficiency[row][column] = 100 * (e_load - load_start + 0.5 * c_out * (vcap * vcap - cap_start * cap_start))
                                   / (e_source - source_start + e_rail - rail_start);
+        reverse[row][column] = last_reverse;
         done[row][column] = 1;
       end
     end
@@ -80,7 +82,7 @@ module calb_model_tb;
 
     calb_model dut (
       .start(start), .vin(index == 0 ? 0.05 : 0.4), .iload(20e-6), .vout_start(0.0),
-      .en(en), .vcap(), .peak(peak), .valley(last_valley), .e_load(), .e_source(), .e_rail()
+      .en(en), .vcap(), .peak(peak), .reverse(), .valley(last_valley), .e_load(), .e_source(), .e_rail()
     );
 
     initial begin
@@ -107,6 +109,7 @@ module calb_model_tb;
 
   initial begin
     int failures;
+    real worst_reverse;
     string line;
     calb_parameters::load();
     start = 1;
@@ -148,6 +151,13 @@ module calb_model_tb;
       $display("%s", line);
     end
 
+    // largest reverse current when the pfet opened, over the map
+    worst_reverse = 0;
+    for (int row = 0; row < INPUTS; row++)
+      for (int column = 0; column < LOADS; column++)
+        if (done[row][column] && reverse[row][column] > worst_reverse) worst_reverse = reverse[row][column];
+    $display("model_reverse_ma = %0.4f", 1e3 * worst_reverse);
+
     // the point compared with the transistors
     if (!done[1][5]) begin
       $display("no regulation at 100 mV and 50 uA");
@@ -157,6 +167,7 @@ module calb_model_tb;
       $display("model_valley = %0.5f", valley[1][5]);
     end
 
+    $display("model_failures = %0d", failures);
     if (failures > 0) $fatal(1, "%0d model checks failed", failures);
     $display("model checks passed");
     $finish;

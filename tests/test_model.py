@@ -105,5 +105,33 @@ class Decks(unittest.TestCase):
             model.expand(os.path.join(HERE, 'cases', 'no_such_deck.sp'))
 
 
+class Verdict(unittest.TestCase):
+    PASSED = 'model_reverse_ma = 0.0000\nmodel_efficiency = 73.0705\nmodel_failures = 0\nmodel checks passed\n'
+    FAILED = ('start-up at 50 mV: no regulation within 0.5 s\n'
+              'model_reverse_ma = 9.3732\nmodel_efficiency = 71.9858\nmodel_failures = 1\n')
+
+    def test_passed_run(self):
+        self.assertEqual(model.figures(model.checked(0, self.PASSED))['model_failures'], 0)
+
+    def test_failed_checks_are_figures(self):
+        found = model.figures(model.checked(1, self.FAILED))
+        self.assertEqual(found['model_failures'], 1)
+        self.assertEqual(found['model_reverse_ma'], 9.3732)
+
+    def test_crash_without_count_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.checked(1, 'model_efficiency = 73.0705\n', 'Segmentation fault')
+
+    def test_exit_code_against_count_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.checked(0, self.FAILED)
+        with self.assertRaises(model.BenchError):
+            model.checked(1, self.PASSED)
+
+    def test_two_counts_fail(self):
+        with self.assertRaises(model.BenchError):
+            model.checked(0, self.PASSED + self.PASSED)
+
+
 if __name__ == '__main__':
     unittest.main()

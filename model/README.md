@@ -9,10 +9,11 @@
 | On | VIN | generator, DCR, LX and PGND metal, nfet | T_ON, or the current-limit trip plus its delay |
 | Off, body diode | VIN - VOUT - diode drop | generator, DCR, LX and VOUT metal, ESR | the pfet closing (LXHI and the driver) |
 | Off, pfet | VIN - VOUT | the same with the pfet | zero current less the comparator's early offset, plus its delay, or the pfet bound (T_ON/3) |
-| Off, tail | VIN - VOUT - diode drop, or VIN + diode drop for a reverse current | as above | zero current |
+| Off, tail | VIN - VOUT - diode drop | as above | zero current |
+| Reverse tail | VIN + diode drop | generator, DCR, LX and PGND metal | zero current, T_OFF, or the end of the burst |
 | Rest | none | none | T_OFF after the on phase, and EN high |
 
-VOUT here is the capacitor's plate voltage less the ESR drop of the load. The feedback comparator compares VOUT/2 with its two thresholds. EN rises one comparator delay after the output falls to the lower threshold, and falls one delay after it passes the upper one within an off phase. A falling EN never cuts an on phase. Each on phase draws its gate and timer charge and the current-limit comparator's enabled current from the rail, and each off phase draws the pfet gate charge and the armed zero-current comparator's current from the output. The rail's idle current and the output's quiescent current flow all the time.
+A late opening leaves a reverse current. It returns through the nfet's body diode until T_OFF has passed, and if EN is still high the next on phase starts from it, so the nfet carries it and nothing is lost in a diode. At the end of a burst the diode returns what is left. VOUT here is the capacitor's plate voltage less the ESR drop of the load. The feedback comparator compares VOUT/2 with its two thresholds. EN rises one comparator delay after the output falls to the lower threshold, and falls one delay after it passes the upper one within an off phase. A falling EN never cuts an on phase. Each on phase draws its gate and timer charge and the current-limit comparator's enabled current from the rail, and each off phase draws the pfet gate charge and the armed zero-current comparator's current from the output. The rail's idle current and the output's quiescent current flow all the time.
 
 ## Parameters
 
@@ -32,4 +33,4 @@ The defaults are the architecture's budgets. The model bench (`make model`) meas
 
 ## Testbench
 
-`calb_model_tb` runs an efficiency map over 50 to 400 mV and 1 to 100 uA from a 1.15 V pre-charge, taking each point over the whole regulation cycles from the first valley to the third, and two start-ups from an empty output at 50 and 400 mV with 20 uA. It fails when a start-up does not reach its upper threshold, when a regulating point's valley leaves 1.152 to 1.248 V, when an efficiency leaves 0 to 100 %, or when 100 mV and 50 uA does not regulate. `make model-tb` runs it with the default parameters.
+`calb_model_tb` runs an efficiency map over 50 to 400 mV and 1 to 100 uA from a 1.15 V pre-charge, taking each point over the whole regulation cycles from the first valley to the third, and two start-ups from an empty output at 50 and 400 mV with 20 uA. It fails when a start-up does not reach its upper threshold, when a regulating point's valley leaves 1.152 to 1.248 V, when an efficiency leaves 0 to 100 %, or when 100 mV and 50 uA does not regulate. It prints the efficiency and valley at 100 mV and 50 uA, the largest reverse current at a pfet opening over the map (`model_reverse_ma`) and the number of failed checks (`model_failures`), and exits with an error when that number is not zero. The model bench judges the last two as rows, so a model that fails its checks is still reported figure by figure. `make model-tb` runs it with the default parameters.
