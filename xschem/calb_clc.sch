@@ -33,8 +33,9 @@ T {decision units, drain switched} 300 -740 0 0 0.2 0.2 {}
 T {decision units, source switched} 420 -720 0 0 0.2 0.2 {}
 T {L=0.5 for low leakage when hot} 540 -700 0 0 0.2 0.2 {}
 T {keeps SWS near VDD between phases to soften the PB step} 580 -760 0 0 0.2 0.2 {}
+T {13 source switched against 21 drain switched units, so the enable edge leaves PB in place} 180 -680 0 0 0.2 0.2 {}
 T {300 nA VM load} 800 -720 0 0 0.2 0.2 {}
-T {1 uA tail} 1000 -740 0 0 0.2 0.2 {}
+T {1 uA tail, short to keep its gate charge off PB} 1000 -740 0 0 0.2 0.2 {}
 T {200 nA load, no current while O3 is held high} 1360 -740 0 0 0.2 0.2 {}
 T {holds O3 high when off} 1480 -700 0 0 0.2 0.2 {}
 T {cascode bias at 1.6 uA} 140 -170 0 0 0.2 0.2 {}
@@ -363,7 +364,7 @@ C {devices/lab_pin.sym} 740 -540 0 1 {name=l47 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=M18 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 130 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 860 100 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -540 0 0 {name=M19 L=8 W=2 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -540 0 0 {name=M19 L=2 W=2.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -540 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1060 -420 0 1 {name=l54 lab=T2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=M20 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
