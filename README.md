@@ -66,6 +66,8 @@ The project's own rows, from the design review, in the same runs:
 | lx_high_time, 300 mV (ns) | at most 20 | 11.4 | 4.3 | 16.8 | 8.5 | 1.9 | met (with `benches/edges.spice`) |
 | current_limit_lowest, lowest trip after BIAS_OK (mA) | 25 to 60 | 37.7 | 27.0 | 33.7 | 45.3 | 43.0 | met |
 | current_limit_lowest_mismatch (mA), 5 samples each | 25 to 60 | | 24.4 to 32.4 | 31.5 to 38.2 | 41.4 to 54.6 | | unmet at ss_cold (sample 4) |
+| model_checks, failed checks of the model's testbench | 0 | 0 | | | | | met (`signoff sim` of the model bench, commit a4c5a15) |
+| model_reverse_current, over the model's map (mA) | at most 2 | 0 | | | | | met (same run) |
 
 The current-limit bench judges only the on phases that ILIM ended after BIAS_OK, runs to 110 us with steps held to 50 ns (Simulation), and ended every on phase at ILIM at every corner and sample. Its lowest trip is the first after BIAS_OK: 37.7 against 39.9 mA at tt and 27.0 against 29.9 mA at ss_cold, climbing over about four pulses; before the settle timer of calb_bias, the first trip at ss_cold read 20.1 mA (`signoff sim`, commit 7d48963). In ss_cold mismatch sample 4 the first trip reads 24.35 mA, below 25, and stays open (doc/failures.md). The mismatch runs at ss_cold are judged only by the lowest-trip row. Where no on phase follows at once, the body diode carries the 4 to 6 mA left when the zero-current comparator opens the pfet: in ff_cold mismatch sample 1 that reads 20.2 ns above VOUT + 0.5 V, which the lx_high_time row does not judge (it runs without mismatch).
 
@@ -91,6 +93,18 @@ The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak in
 | Rail idle current (uA) | 1.20 | 6.44 | 2.27 | 1.16 | 1.44 | 3 at tt (row), 2.0 (budget) |
 
 What misses there: the oscillator ratio at ss_passives_low (46.6) is below the plan's 48 for an extracted core, though above the specification's 45; the time above VOUT + 0.5 V reads 52.5 ns at ss_passives_low, in the last pulse of the run, where the zero-current comparator opened the pfet with 5.4 mA still flowing and no on phase followed, so the body diode carried the rest (the other pulses there read 3.3 and 8.7 ns); the zero-current comparator is late by 15.5 ns at ff_passives_high, which leaves little room for its late offset; the current-limit trip falls to 8.2 to 9.0 mV at the low-rail crossings, below the 10 mV budget; and the rail idle current reaches 6.44 uA at ff_hot_low, where leakage dominates. The specification asks for the idle current at typical only. These are listed in `signoff/pending`.
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and the row named beside it must fail there.
+
+| Patch | Slip | Row that fails | Figure under the fault |
+|---|---|---|---|
+| `pfet_short_channel.patch` | synchronous pfet drawn at L = 0.15 um instead of 0.25 um | pfet_leakage | 141 uA of off leakage at ff_hot |
+| `zcd_sinks_swapped.patch` | the zero-current comparator's 129 and 110 sink units swapped, so it trips late | model_reverse_current | 9.37 mA of reverse current at the pfet opening over the model's map |
+| `osc_mirror_pattern.patch` (oscillator core) | a fourth on unit drawn in place of a shorted unit in the mirror row | osc_core_ratio | T_ON/T_OFF of 36.7 to 39.7 |
+
+The figures come from the fault runs of `signoff run --only faults` on the working tree of commit a4c5a15 (the first two, schematic) and of `signoff run signoff/calb_osc_core.toml` on that of commit a335153 (the third, extracted). The second fault moves only figures of the model among the judged rows. In its run the transistors read 73.74 % at 100 mV and 50 uA against 72.92 % without it, since the pfet opens at -7.9 mA and the next on phase takes that current over. The model, with the comparator's parameters from its block deck (10.0 mV late), reads 71.99 % there, the same reverse current at every pulse, and no start-up at 50 mV, so its own testbench counts one failed check as well.
 
 ## Simulation
 
@@ -146,6 +160,6 @@ The project needs `signoff`, the sign-off command of this design flow. It judges
 | `layout/` | The Magic script that draws the oscillator core |
 | `model/` | The real-number SystemVerilog model, its Verilator testbench and its reference page |
 | `benches/` | ngspice testbenches, one per row of the specification, block benches, the bench board, solver settings and step clocks, `measure.py`, the model bench `model.py` with its block decks, and the configurations of the runs outside CI (`long.toml`, `crossed.toml`) |
-| `tests/` | Tests of `measure.py` and `model.py` with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `tests/` | Tests of `measure.py` and `model.py` with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the converter and of the drawn oscillator core, the copies of the locked limits and the open items |
 | `doc/` | Datasheet, design review table and design failures |
