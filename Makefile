@@ -12,7 +12,12 @@ REVIEW_BENCHES := starved empty zcd clc
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/step_guard.osdi
+
+# the step guard of the converter benches, loaded by signoff through [spice] osdi
+build/step_guard.osdi: benches/step_guard.va
+	@mkdir -p build
+	openvaf $< -o $@ > build/step_guard.log 2>&1 || { cat build/step_guard.log; exit 1; }
 
 # xschem exits 0 on a failed netlist, so the .subckt line is checked
 build/%.spice: xschem/%.sch
@@ -62,7 +67,8 @@ crossed: netlists layout
 # the convergence run of the README: the main efficiency bench with its step control tightened twofold
 convergence: netlists layout
 	signoff sim $(CONFIG) efficiency_100mv --corner tt --out build/convergence-base
-	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-4 --at chgtol=2.5e-13 --at offclock=2e8 --at onclock=2e7 --out build/convergence-tight
+	signoff sim $(CONFIG) efficiency_100mv --corner tt --at reltol=5e-4 --at chgtol=2.5e-13 --at offclock=2e8 --at onclock=2e7 \
+	  --at guard_decision=5e-10 --at guard_latch=5e-11 --at guard_start=1e-9 --out build/convergence-tight
 
 review: $(REVIEW_BENCHES:%=review-%)
 
