@@ -3,7 +3,11 @@
 * taken, so a step that ends inside a decision is rejected and retaken short. It bounds the step to
 * 1 ns while the on detector's first inverter (DONA) rises towards its trip and for about 10 ns after
 * each edge of ARM, to 2 ns for about 2 us after each edge of EN, and to 0.1 ns while a node of the
-* phase latch or of the pfet latch sits more than 0.3 V from both rails. It senses copies on bench nodes and loads nothing.
+* phase latch or of the pfet latch sits more than 0.3 V from both rails. RUN_OFF stays 0.1 to 0.15 V
+* below the rail through most of an off phase, hence the 0.3 V band. The guard senses copies on bench
+* nodes and loads nothing. It replaces the breakpoints of benches/edges.spice in these benches,
+* because the XSPICE square wave there nearly tripled the points of a run even at its idle rate
+* (doc/failures.md).
 .param guard_decision=1n guard_latch=0.1n guard_start=2n
 bguard_rail guard_rail 0 v = v(vdd)
 bguard_dona guard_dona 0 v = v(xdut.xosc.dona)
@@ -16,9 +20,12 @@ bguard_run_off guard_run_off 0 v = v(xdut.run_off)
 bguard_on_b guard_on_b 0 v = v(xdut.xsteer.on_b)
 bguard_zero guard_zero 0 v = v(xdut.xsteer.zero)
 bguard_pfet_b guard_pfet_b 0 v = v(xdut.xsteer.pfet_b)
+
+* the EN copy lags by 1 us, so it still differs by more than 0.3 V at the end of a 1 us step across an edge
 rguard_arm guard_arm guard_arm_late 1k
 cguard_arm guard_arm_late 0 5p
 rguard_en guard_en guard_en_late 1meg
 cguard_en guard_en_late 0 1p
+
 nguard guard_rail guard_dona guard_ton guard_arm guard_arm_late guard_en guard_en_late guard_off_b guard_run_on guard_run_off guard_on_b guard_zero guard_pfet_b guard
 .model guard step_guard decision={guard_decision} latch={guard_latch} start={guard_start}
