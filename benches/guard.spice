@@ -1,13 +1,13 @@
 * step guard of the converter benches (benches/step_guard.va)
 * The guard bounds the step through $bound_step, which ngspice applies when it judges the step just
 * taken, so a step that ends inside a decision is rejected and retaken short. It bounds the step to
-* 1 ns while the on detector's first inverter (DONA) rises towards its trip and for about 10 ns after
-* each edge of ARM, to 2 ns for about 2 us after each edge of EN, and to 0.1 ns while a node of the
-* phase latch or of the pfet latch sits more than 0.3 V from both rails. RUN_OFF stays 0.1 to 0.15 V
-* below the rail through most of an off phase, hence the 0.3 V band. The guard senses copies on bench
-* nodes and loads nothing. It replaces the breakpoints of benches/edges.spice in these benches,
-* because the XSPICE square wave there nearly tripled the points of a run even at its idle rate
-* (doc/failures.md).
+* 1 ns while the on detector's first inverter (DONA) rises towards its trip, for about 10 ns after
+* each edge of ARM and 20 ns after each edge of RUN_ON, to 2 ns for about 2 us after each edge of EN,
+* and to 0.1 ns while a node of the phase latch or of the pfet latch sits more than 0.3 V from both
+* rails. RUN_OFF stays 0.1 to 0.15 V below the rail through most of an off phase, hence the 0.3 V
+* band. The guard senses copies on bench nodes and loads nothing. It replaces the breakpoints of
+* benches/edges.spice in these benches, because the XSPICE square wave there nearly tripled the
+* points of a run even at its idle rate (doc/failures.md).
 .param guard_decision=1n guard_latch=0.1n guard_start=2n
 bguard_rail guard_rail 0 v = v(vdd)
 bguard_dona guard_dona 0 v = v(xdut.xosc.dona)
@@ -21,11 +21,16 @@ bguard_on_b guard_on_b 0 v = v(xdut.xsteer.on_b)
 bguard_zero guard_zero 0 v = v(xdut.xsteer.zero)
 bguard_pfet_b guard_pfet_b 0 v = v(xdut.xsteer.pfet_b)
 
-* the EN copy lags by 1 us, so it still differs by more than 0.3 V at the end of a 1 us step across an edge
+* The RUN_ON copy lags by 10 ns, so a step of up to about 80 ns that flips the phase latch on its own
+* is still rejected: with EN low at the end of a burst, a 24 ns step after 67 ns steps reset RUN_ON
+* with DONE_ON and ARM low (ss_hot). The EN copy lags by 1 us, so it still differs by more than 0.3 V
+* at the end of a 1 us step across an edge.
 rguard_arm guard_arm guard_arm_late 1k
 cguard_arm guard_arm_late 0 5p
+rguard_run_on guard_run_on guard_run_on_late 1k
+cguard_run_on guard_run_on_late 0 10p
 rguard_en guard_en guard_en_late 1meg
 cguard_en guard_en_late 0 1p
 
-nguard guard_rail guard_dona guard_ton guard_arm guard_arm_late guard_en guard_en_late guard_off_b guard_run_on guard_run_off guard_on_b guard_zero guard_pfet_b guard
+nguard guard_rail guard_dona guard_ton guard_arm guard_arm_late guard_en guard_en_late guard_off_b guard_run_on guard_run_on_late guard_run_off guard_on_b guard_zero guard_pfet_b guard
 .model guard step_guard decision={guard_decision} latch={guard_latch} start={guard_start}

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 
 // bound on the solver step from copies of the converter's logic nodes
-module step_guard(rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_off, on_b, zero, pfet_b);
-    input rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_off, on_b, zero, pfet_b;
-    electrical rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_off, on_b, zero, pfet_b;
+module step_guard(rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_on_late, run_off, on_b, zero, pfet_b);
+    input rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_on_late, run_off, on_b, zero, pfet_b;
+    electrical rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, run_on_late, run_off, on_b, zero, pfet_b;
     parameter real decision = 1n;
     parameter real latch = 0.1n;
     parameter real start = 2n;
@@ -13,12 +13,12 @@ module step_guard(rail, dona, ton, arm, arm_late, en, en_late, off_b, run_on, ru
         top = V(rail) - 0.3;
         bound = 1;
 
-        // EN edge, on detector deciding, ARM edge
+        // EN edge, on detector deciding, ARM or RUN_ON edge
         if (abs(V(en) - V(en_late)) > 0.3)
             bound = start;
         if (V(dona) > 0.3 && V(ton) > 0.2)
             bound = decision;
-        if (abs(V(arm) - V(arm_late)) > 0.2)
+        if (abs(V(arm) - V(arm_late)) > 0.2 || abs(V(run_on) - V(run_on_late)) > 0.2)
             bound = decision;
 
         // phase and pfet latches between the rails
