@@ -13,8 +13,7 @@
 *   detector's first inverter (DONA) or the current-limit comparator's second stage (OUT2) starts
 *   to move in an on phase, tens of nanoseconds before DONE_ON or ILIM, and for about 10 ns after
 *   each edge of ARM, while the switches and the timers' detectors settle.
-* load_step carries it too; the other converter benches do not yet: it costs about three times the
-* Newton iterations a pulse (README, Simulation).
+* The converter benches carry the step guard of benches/guard.spice instead, which costs far less.
 * benches including this file keep the direct Newton attempt of the operating point that
 * benches/solver.spice skips: gmin stepping with the XSPICE clock below crashed ngspice (doc/failures.md)
 .option noopiter=0
