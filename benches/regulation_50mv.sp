@@ -1,5 +1,5 @@
 CALB valley and efficiency at 50 mV input and 20 uA load
-.param vin=0.05 iload=20u istep=20u tstep=1 tstop=5m
+.param vin=0.05 iload=20u istep=20u tstep=1 tstop=8m
 .include spice/calb_boost.spice
 .include benches/board.spice
 .include benches/converter_run.spice

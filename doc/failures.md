@@ -81,6 +81,18 @@ Each entry names the failure as it was seen, its cause and the fix. All were see
 - **No regulation at 30 mV within 14 ms.** (Seen with the benches that stopped and resumed.) At tt the first burst from 1.15 V does not reach the upper threshold within the 14 ms run of the stretch row, which took 21 minutes. The cause is not found yet.
 - **No regulation cycle at ff_hot and 50 mV.** (Seen with the benches that stopped and resumed.) The first burst does not lift the output to its upper threshold within 9 ms. The cause is not found yet.
 
+## Step guard
+
+The 250 us and 290 us windows below are scratch decks of the converter benches cut short, not kept in the project. Runs are on the working trees of the commits named, schematic.
+
+- **Breakpoint windows alone ended the runs, at three times the cost.** The square-wave windows of `benches/edges.spice` (on detector and ARM edges) without its rejection clock ended regulation_50mv at tt, ss_hot and ff_hot in 747, 547 and 712 s. At ff_hot the rise of EN and the first on phase of the last burst still fell inside one 114 ns step, because EN jumps within a single step at the end of an idle stretch and the start clock is gated by EN. The step guard holds the step for about 2 us after each EN edge, seen through a copy of EN that lags by 1 us, so it still sees a jump at the end of a 1 us step.
+- **The XSPICE square wave costs points even when idle.** In a 250 us window of regulation_50mv at tt (25 pulses), the square wave with its control tied to 0 raised the count from 178 to 460 points a pulse, and its steps in the on ramp fell from 50 to 84 ns to 17 to 41 ns; with its windows active it took 715 points a pulse, against 165 with the clocks of `benches/steps.spice` alone. The cause inside ngspice was not traced. The guard uses `$bound_step` in a Verilog-A module instead: 306 points a pulse in the same window, with the same pulses within 3 ns of T_ON and 0.03 mA of peak current.
+- **A 0.1 V latch band held the off phases at 0.1 ns steps.** RUN_OFF sits 0.1 to 0.15 V below the rail through most of an off phase, so with the 0.1 V band of `benches/edges.spice` every off phase ran at 0.1 ns steps (218 points an off phase against 42). The band is 0.3 V.
+- **Off phases started by a solver step.** Without the latch rule, 36 of 48 off phases in that window started with DONE_ON low: the first 1 ns step after 67 ns steps, with DONA at 0.25 V, landed the phase latch in its set state, and T_ON read 8,230 to 8,257 ns against 8,289 to 8,298 ns. The step is held to 0.1 ns while a node of the phase latch is between the rails.
+- **Two pfet closures at ff_hot.** With the latch rule on the phase latch only, the 50 mV run at ff_hot opened the pfet at 7 mA at 4,439.76 us, closed it again and opened it at 5.3 mA (pfet_closures = 2). With the pfet latch nodes (ZERO, PFET_B) in the rule the run gives 1. Whether the first case was a solver fault was not checked.
+- **RUN_ON reset by a solver step at the end of a burst.** At ss_hot, in the last on phase of the first burst, EN was already low and RUN_ON held itself through ON_B. A 24 ns step after 67 ns steps reset RUN_ON with DONE_ON and ARM low, so ARM never rose, the pfet never closed, and the 17 mA of that pulse ran out through the body diode (edge_step_ns = 24.3). No node sat between the rails at the end of the step, so the latch rule could not see it. The step is held to 1 ns while RUN_ON differs by more than 0.2 V from a 10 ns copy, which rejects such steps up to about 80 ns; the rerun gives edge_step_ns = 0.12.
+- **Efficiency at 100 mV differs between the controls.** efficiency_100mv at tt reads 72.78 % with the guard against 71.37 % with `benches/edges.spice` in full (commit dfd3ac3 and the earlier run of the README). In a 290 us window at 100 mV (40 pulses) the guard, the guard with the rejection clock, and `benches/edges.spice` in full read 76.54, 76.56 and 76.70 %, with every pulse within 3 ns and 0.1 mA, so the gap is not in the pulses of the first burst; the full run with `benches/edges.spice` counted 55 pulses against 51. The cause is open.
+
 ## Real-number model
 
 - **Model 4.8 points above the transistors.** The first model bench at tt read 74.65 % for the model against 69.86 % for the transistors at 100 mV and 50 uA, against 3 points allowed. In the transistor waveforms of that run, the last pulse of each burst starts its off phase with EN already low, and the pfet never closes in that off phase. The body diode then carries the whole off phase, about 230 ns at 18 mA, which costs 3.45 % of the input over the regulation cycle (2 of 51 pulses in the run, one in each burst). The model closes the pfet in every off phase. Most of the gap was in the transistor figure itself: with the step clocks that resolve every off phase, the transistors read 72.74 % and the model 73.07 %, 0.33 points apart. Whether the last pulse of a burst still runs its off phase on the body diode was not checked again.
