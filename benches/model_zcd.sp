@@ -23,7 +23,7 @@ varm arms 0 pwl(0 0 20u 0 20.002u {vdd} 26.5u {vdd} 26.502u 0 30u 0 30.002u {vdd
 rarm arms arm 1k
 carm arm 0 5f
 
-x1 vdd 0 ib_zcd lx vout arm zc lxhi calb_zcd
+x1 vdd 0 ib_zcd lx vout arm zc lxhi vdd calb_zcd
 czc zc 0 5f
 clxhi lxhi 0 5f
 

@@ -13,7 +13,7 @@ xosc VDD VSS ib_osc run_on run_off p_on done_on done_off done_pfet calb_osc_core
 xsteer VDD VSS en zc lxhi ilim done_on done_off done_pfet bias_ok run_on run_off arm clc_on n_on p_on damp calb_steer
 
 * comparators on the switch node
-xzcd VDD VSS ib_zcd lx_k vout_k arm zc lxhi calb_zcd
+xzcd VDD VSS ib_zcd lx_k vout_k arm zc lxhi en calb_zcd
 xclc VDD VSS ib_clc cs csn clc_on ilim calb_clc
 
 * power path

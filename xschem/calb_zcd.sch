@@ -29,6 +29,12 @@ T {high threshold for speed} 1140 60 0 0 0.2 0.2 {}
 T {only nfet gates see VOUT levels} 1260 20 0 0 0.2 0.2 {}
 T {zc waits for the lx path} 1640 -20 0 0 0.2 0.2 {}
 T {each output needs the other low} 1960 210 0 0 0.2 0.2 {}
+T {end of burst} 700 280 0 0 0.3 0.3 {}
+T {minimum switch} 740 350 0 0 0.2 0.2 {}
+T {10 more reference units while EN is low} 740 450 0 0 0.2 0.2 {}
+T {trips near zero when no on phase follows, so the} 700 520 0 0 0.2 0.2 {}
+T {body diode is left no forward current} 700 540 0 0 0.2 0.2 {}
+T {minimum inverter} 940 470 0 0 0.2 0.2 {}
 N -60 -60 40 -60 {lab=IB}
 N 40 -60 80 -60 {lab=IB}
 N 40 -60 40 0 {lab=IB}
@@ -119,6 +125,16 @@ N 2320 460 2320 520 {lab=XB}
 N 2360 430 2360 460 {lab=ZC}
 N 2360 460 2360 490 {lab=ZC}
 N 2360 460 2440 460 {lab=ZC}
+N 620 80 720 80 {lab=NA}
+N 720 80 720 330 {lab=NA}
+N 720 390 720 410 {lab=NE}
+N 720 410 720 430 {lab=NE}
+N 880 360 880 420 {lab=EN}
+N 880 420 880 480 {lab=EN}
+N 840 420 880 420 {lab=EN}
+N 920 390 920 420 {lab=ENB}
+N 920 420 920 450 {lab=ENB}
+N 920 420 980 420 {lab=ENB}
 C {devices/iopin.sym} -200 -260 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -220 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -60 -60 0 1 {name=p3 lab=IB}
@@ -127,6 +143,7 @@ C {devices/iopin.sym} -200 -100 0 1 {name=p5 lab=VOUT}
 C {devices/iopin.sym} -200 -20 0 1 {name=p6 lab=ARM}
 C {devices/iopin.sym} 2440 460 0 0 {name=p7 lab=ZC}
 C {devices/iopin.sym} 2440 -140 0 0 {name=p8 lab=LXHI}
+C {devices/iopin.sym} -200 20 0 1 {name=p9 lab=EN}
 C {sky130_fd_pr/nfet_01v8.sym} 60 0 0 0 {name=M1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 30 0 1 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l2 lab=VSS}
@@ -321,3 +338,25 @@ C {devices/parax_cap.sym} 2000 1040 0 0 {name=Cw21 gnd=VSS value=10f m=1}
 C {devices/lab_pin.sym} 2000 1030 0 0 {name=l130 lab=VOUT}
 C {devices/parax_cap.sym} 2100 1040 0 0 {name=Cw22 gnd=VSS value=3f m=1}
 C {devices/lab_pin.sym} 2100 1030 0 0 {name=l131 lab=ARM}
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 360 0 0 {name=l138 lab=ENB}
+C {devices/lab_pin.sym} 720 360 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 720 410 0 1 {name=l140 lab=NE}
+C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=M39 L=2 W=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 460 0 0 {name=l141 lab=IB}
+C {devices/lab_pin.sym} 720 490 0 1 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 720 460 0 1 {name=l143 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 360 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l144 lab=VDD}
+C {devices/lab_pin.sym} 920 360 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 840 420 0 0 {name=l146 lab=EN}
+C {devices/lab_pin.sym} 980 420 0 1 {name=l147 lab=ENB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 510 0 1 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 920 480 0 1 {name=l149 lab=VSS}
+C {devices/parax_cap.sym} 2200 1040 0 0 {name=Cw23 gnd=VSS value=1f m=1}
+C {devices/lab_pin.sym} 2200 1030 0 0 {name=l150 lab=NE}
+C {devices/parax_cap.sym} 2300 1040 0 0 {name=Cw24 gnd=VSS value=2f m=1}
+C {devices/lab_pin.sym} 2300 1030 0 0 {name=l151 lab=ENB}
+C {devices/parax_cap.sym} 2400 1040 0 0 {name=Cw25 gnd=VSS value=3f m=1}
+C {devices/lab_pin.sym} 2400 1030 0 0 {name=l152 lab=EN}
