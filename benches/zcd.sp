@@ -20,24 +20,31 @@ vlx lxs 0 pwl(0 0
 + 71u 0 71.001u 1.7 71.2u 1.25 73u 1.25 74.75u 1.18 76u 1.18 76.001u 0
 + 81u 0 81.001u 1.7 81.2u 1.25 83u 1.25 83.875u 1.18 86u 1.18 86.001u 0
 + 91u 0 91.05u 1.22 92u 1.22 122u 1.19 123u 1.19 123.001u 0
-+ 130u 0.01 130.001u 1.85 130.004u 1.255 131.104u 1.2 131.504u 1.18 132u 1.18 132.001u 0)
++ 130u 0.01 130.001u 1.85 130.004u 1.255 131.104u 1.2 131.504u 1.18 132u 1.18 132.001u 0
++ 141u 0 141.001u 1.7 141.2u 1.25 143u 1.25 144.75u 1.18 146u 1.18 146.001u 0
++ 151u 0 151.001u 1.7 151.2u 1.25 153u 1.25 153.875u 1.18 156u 1.18 156.001u 0
++ 161u 0 161.05u 1.22 162u 1.22 192u 1.19 193u 1.19 193.001u 0)
 rlx lxs lx 1.5
 clx lx 0 5p
-varm arms 0 pwl(0 0 70u 0 70.002u {vdd} 76.5u {vdd} 76.502u 0 80u 0 80.002u {vdd} 86.5u {vdd} 86.502u 0 90u 0 90.002u {vdd} 123.5u {vdd} 123.502u 0 130u 0 130.001u {vdd} 132u {vdd} 132.002u 0)
+varm arms 0 pwl(0 0 70u 0 70.002u {vdd} 76.5u {vdd} 76.502u 0 80u 0 80.002u {vdd} 86.5u {vdd} 86.502u 0 90u 0 90.002u {vdd} 123.5u {vdd} 123.502u 0 130u 0 130.001u {vdd} 132u {vdd} 132.002u 0
++ 140u 0 140.002u {vdd} 146.5u {vdd} 146.502u 0 150u 0 150.002u {vdd} 156.5u {vdd} 156.502u 0 160u 0 160.002u {vdd} 193.5u {vdd} 193.502u 0)
 rarm arms arm 1k
 carm arm 0 5f
+
+* en low from 134 us, the last pulse of a burst: the ramps again
+ven en 0 pwl(0 0 10u {vdd} 134u {vdd} 134.01u 0)
 
 * zero-volt sources read the block's own rail and bias currents
 vizd vdd vddz 0
 viib ib_bias ib 0
-x1 vddz 0 ib lx vout arm zc lxhi calb_zcd
+x1 vddz 0 ib lx vout arm zc lxhi en calb_zcd
 czc zc 0 5f
 clxhi lxhi 0 5f
 
 .control
 set num_threads=1
 save v(vdd) v(lx) v(vout) v(arm) v(zc) v(lxhi) i(vizd) i(vo) i(viib)
-tran 1n 133u
+tran 1n 196u
 let dlx = v(lx) - v(vout)
 
 * logic threshold at half the settled rail
@@ -55,7 +62,7 @@ meas tran z80 when v(zc)={vrail/2} rise=1 td=83u
 
 * zc and lxhi never high together
 let both = (v(zc) + v(lxhi) - abs(v(zc) - v(lxhi)))/2
-meas tran overlap max both from=70u to=133u
+meas tran overlap max both from=70u to=196u
 
 * slow ramp at 1 mV/us
 meas tran offs find dlx when v(zc)={vrail/2} rise=1 td=92u
@@ -64,27 +71,42 @@ meas tran offs find dlx when v(zc)={vrail/2} rise=1 td=92u
 meas tran tlate when dlx=0.01 fall=1 td=130.1u
 meas tran false_zc max v(zc) from=130.001u to=tlate
 
+* the same ramps with en low
+meas tran x40e when dlx=0 fall=1 td=143u
+meas tran z40e when v(zc)={vrail/2} rise=1 td=143u
+meas tran x80e when dlx=0 fall=1 td=153u
+meas tran z80e when v(zc)={vrail/2} rise=1 td=153u
+meas tran offse find dlx when v(zc)={vrail/2} rise=1 td=162u
+
 * block currents, disarmed with lx low and armed with lx above vout
 meas tran ib_avg avg i(viib) from=60u to=69u
 meas tran rail_idle avg i(vizd) from=60u to=69u
 meas tran vout_idle avg i(vo) from=60u to=69u
 meas tran rail_armed avg i(vizd) from=72u to=73u
 meas tran vout_armed avg i(vo) from=72u to=73u
+meas tran vout_armed_end avg i(vo) from=142u to=143u
 
 * a failed measure leaves its figure empty
 let lxhi_delay = (thi - tup)*1e9
 let delay_40 = (z40 - x40)*1e9
 let delay_80 = (z80 - x80)*1e9
 let offset = offs*1e3
+let delay_40_end = (z40e - x40e)*1e9
+let delay_80_end = (z80e - x80e)*1e9
+let offset_end = offse*1e3
 let ib_na = ib_avg*1e9
 let rail_idle_ua = rail_idle*1e6
 let vout_idle_ua = -vout_idle*1e6
 let rail_armed_ua = rail_armed*1e6
 let vout_armed_ua = -vout_armed*1e6
+let vout_armed_end_ua = -vout_armed_end*1e6
 
 echo "delay_40 = $&delay_40"
 echo "delay_80 = $&delay_80"
 echo "offset = $&offset"
+echo "delay_40_end = $&delay_40_end"
+echo "delay_80_end = $&delay_80_end"
+echo "offset_end = $&offset_end"
 echo "lxhi_delay = $&lxhi_delay"
 echo "overlap = $&overlap"
 echo "false_zc = $&false_zc"
@@ -93,5 +115,6 @@ echo "rail_idle_ua = $&rail_idle_ua"
 echo "vout_idle_ua = $&vout_idle_ua"
 echo "rail_armed_ua = $&rail_armed_ua"
 echo "vout_armed_ua = $&vout_armed_ua"
+echo "vout_armed_end_ua = $&vout_armed_end_ua"
 .endc
 .end
