@@ -3,5 +3,6 @@ CALB valley at 30 mV input and 20 uA load
 .include spice/calb_boost.spice
 .include benches/board.spice
 .include benches/converter_run.spice
+.include benches/guard.spice
 .ic v(vout)=1.15 v(vesr)=0
 .end
