@@ -192,6 +192,21 @@ Found in the converter runs
      - high
      - A settle timer in calb_bias.
      - Rows ``current_limit_lowest`` and ``current_limit_lowest_mismatch``.
+   * - 23
+     - The enable edge of calb_clc kicks its mirror line PB towards the rail, through 23 mirror units whose source node the enable lifts, so the first trip after an idle stretch reads 5 to 11 % low (24.35 mA in ss_cold mismatch sample 4).
+     - high
+     - A short tail device in the second stage, leaving 13 source-switched units against 21 drain-switched ones, whose charges on PB cancel.
+     - Rows ``current_limit_lowest`` and ``current_limit_lowest_mismatch``.
+   * - 24
+     - The zero-current comparator trips early by design, so the last off phase of a burst, which no on phase follows, leaves 3 mA to the pfet's body diode: 41.9 ns above VOUT + 0.5 V at tt.
+     - medium
+     - calb_zcd takes EN as a new port and adds 10 reference units while EN is low, so the last opening of a burst comes near zero current; while EN is high the comparator is unchanged.
+     - Row ``lx_high_time``; ``zcd`` prints the delays and offset with EN low.
+   * - 25
+     - The model sent every reverse current at the pfet opening through the nfet's body diode, where the converter starts the next on phase from it, so a late comparator read 8.6 points apart from the transistors.
+     - medium
+     - The next on phase takes the reverse current over when it follows at once.
+     - Rows ``model_reverse_current`` and ``model_checks``; the planted fault of the swapped comparator sinks.
 
 Status
 ------

@@ -10,7 +10,7 @@ The controller is built around a ratioed oscillator. Two symmetric half-circuits
  VIN --(22 uH)-- LX --+-- calb_power: pfet (L = 0.25) -- VOUT --+-- calb_divider (1.5 pF feed-forward) -- FB
    |                  +-- nfet, sense finger -- CS                +-- load, 4.7 uF
    +------------------+-- anti-ring switch (idle only)
- LX, VOUT --------- calb_zcd ------ ZC, LXHI
+ LX, VOUT, EN ----- calb_zcd ------ ZC, LXHI
  CS, CSN ---------- calb_clc ------ ILIM
  FB, VREF --------- calb_fbc ------ EN
  EN ZC LXHI ILIM DONE_ON DONE_OFF DONE_PFET BIAS_OK -- calb_steer -- RUN_ON RUN_OFF ARM CLC_ON N_ON P_ON DAMP
@@ -23,7 +23,7 @@ The controller is built around a ratioed oscillator. Two symmetric half-circuits
 
 The feedback comparator asserts EN when the divided output falls below VREF, so the output valley is regulated. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends at DONE_ON, or at ILIM once the 50 to 100 ns blanking has passed. A falling EN never shortens an on phase.
 
-In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low. calb_bias raises BIAS_OK a settle time after it judges the core current established (a quarter of the core current charging 1 pF, 19.2 to 40.5 us later than before (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic)), so that the reference of the current-limit comparator has settled before the first on phase.
+In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The comparator trips a few millivolts early, so that its delay does not let the current reverse before the next on phase takes it over. While EN is low no on phase follows, and 10 more units in its reference branch remove that early offset, so the last off phase of a burst opens the pfet near zero current rather than leaving the rest to the body diode. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low. calb_bias raises BIAS_OK a settle time after it judges the core current established (a quarter of the core current charging 1 pF, 19.2 to 40.5 us later than before (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic)), so that the reference of the current-limit comparator has settled before the first on phase.
 
 Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
 
@@ -108,18 +108,30 @@ The figures come from the fault runs of `signoff run --only faults` on the worki
 
 ## Simulation
 
-Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide, and with steps of tens of nanoseconds it ended off phases at the wrong current, read T_ON several percent off and once stranded a latch at its balance point. The converter and current-limit benches therefore add the step clocks of `benches/steps.spice`: sines on 10 pF bench nodes, which touch nothing in the converter, gated by ARM (steps of 5.3 ns median through the off phases of current_limit at tt and ff_hot, read from that bench's time points on commit 1269319; earlier text said 1.5 ns, which was an estimate), by the on timer's ramp above 0.3 V (55 to 80 ns steps at the end of every on phase, efficiency_100mv at tt, same commit) and by EN at the start of every on phase. These clocks do not resolve the start of an off phase, which comes inside one step of 2 to 30 ns: ARM rises inside the step, and at 300 mV ILIM ends the on phase before the on timer's ramp reaches 0.3 V. In such a step the weakly held detector latches of the off and pfet timers can land in their set state, which opens the pfet at once with the whole current flowing, and a latch can land at its balance point and stay there (doc/failures.md): this is what held LX above VOUT + 0.5 V for 429 ns at ff_hot and what stopped the 50 mV run at ff_hot. The current-limit bench therefore also carries `benches/edges.spice`: breakpoints from a square wave, up to one a nanosecond, while the on detector's first inverter or the current-limit comparator's second stage starts to move in an on phase and for about 10 ns after each edge of ARM, and a clock that rejects any step that lands with a logic node between the rails. With it, current_limit at ff_hot read 1.9 ns above VOUT + 0.5 V and 45.0 mA (schematic, `signoff sim signoff/calb.toml current_limit --corner ff_hot` on the working tree committed as de89fd3), against 1.9 ns and 44.6 mA with the step limited to 1 ns; with the 50 ns limit below and the settle timer it reads 1.9 ns and 44.3 mA (CI run of ed67893). load_step carries it as well, since without it the load-step run at ss_hot stopped switching after 19 pulses in the clean-clone run of commit b94e3ee; the other converter benches do not carry it yet: efficiency_100mv at tt with it read 71.37 % and 1.1997 V over 55 pulses, at 283,710 Newton iterations and 83,499 points (996 s of analysis with seven other runs on the machine), against 72.74 % at 101,608 iterations without it, so the converter figures below come from runs that do not resolve the start of each off phase, and that stays open in `signoff/pending`. In a 60 us window at tt with four whole pulses (deck of that run, cut short), the 10 ns after each ARM edge took about 200 points a pulse, the on detector's window about 150, and the rejection clock about 370, against about 490 points a pulse for the whole pulse before: each breakpoint costs several points, since the solver restarts at first order after it. Without the rejection clock the same window gave the same four pulses within 0.02 mA and 3 ns of T_ON. Tightened twofold (reltol and chgtol halved, every clock and the square wave twice as fast), the same efficiency_100mv deck read 71.39 % and 1.1997 V over 56 pulses, at 590,874 iterations and 1,912 s beside the CI run, so this control meets the convergence criterion (0.02 points, under 0.1 mV) where the convergence run below, made with the clocks of `benches/steps.spice` alone, compared two controls that both step across the start of each off phase. With those clocks, regulation_50mv at ff_hot, which never ends with the clocks of `benches/steps.spice` alone, ended at 4.47 ms with a valley of 1.1992 V, no short on phase, one pfet closure per off phase and one EN edge, at 1,036,200 Newton iterations over 219 pulses and 3,700 s of analysis beside the CI run (working tree after commit 1269319, with the clocks of `benches/edges.spice` and without the on-timer clock; schematic). The current-limit bench also holds its steps to 50 ns: after a 300 ns step inside an on phase, the first 0.6 ns step at one of those breakpoints landed the off latch in its set state with ILIM and DONE_ON low, which ended six of 17 on phases at tt at about 31 mA (commit 1af100e's working tree, doc/failures.md); the converter benches keep 1 us steps there. `benches/solver.spice` starts the operating point at t = 0 from gmin stepping (`noopiter`), since the direct Newton attempt overflowed a power in the kit's resistor model at some corners, which ngspice reports as an error; `benches/edges.spice` keeps the direct attempt for the benches that include it (current_limit and load_step), because gmin stepping with its XSPICE clock crashed ngspice in current_limit; load_step adds a 0 V start for the floating nodes of the settle timer. Outside the switching the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit. A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`, the longest solver step across an edge of NG. Its own tests are in `tests/` (`make unit`).
+Every simulation runs with gear integration and KLU, one ngspice thread a run. The charge of a logic node is far below any useful chgtol, so ngspice's truncation error control never sees a latch or a detector decide. With steps of tens of nanoseconds the first benches ended off phases at the wrong current, read T_ON several percent off, and landed latches in their set state or at their balance point inside one step, which stopped a 50 mV run or held the pfet open with the whole current flowing (doc/failures.md). Outside the switching the run needs no tight tolerance, so `benches/solver.spice` keeps the default reltol of 1e-3, chgtol = 5e-13, bypass and a 1 us limit, and starts the operating point from gmin stepping (`noopiter`), since the direct Newton attempt overflowed a power in the kit's resistor model at some corners.
+
+The converter benches (regulation_50mv, efficiency_100mv, load_step and regulation_30mv) add two controls. The step clocks of `benches/steps.spice` are sines on 10 pF bench nodes, gated by ARM, by the on timer's ramp above 0.3 V and by EN, which keep the off phases near 5 ns steps. The step guard of `benches/guard.spice` is a Verilog-A module (`benches/step_guard.va`, built by openvaf into `build/step_guard.osdi` and loaded through `[spice] osdi`) that bounds the step with `$bound_step` from copies of the logic nodes on bench nodes:
+
+| While | Step bound |
+|---|---|
+| the on detector's first inverter (DONA) rises towards its trip, about 10 ns after an ARM edge, about 20 ns after a RUN_ON edge | 1 ns |
+| about 2 us after an EN edge | 2 ns |
+| a node of the phase latch or the pfet latch sits more than 0.3 V from both rails | 0.1 ns |
+
+ngspice applies the bound when it judges the step just taken, so a step that ends inside a decision is rejected and retaken short. With it every 50 mV run ends, and the longest step across an edge of NG (`edge_step_ns`) is 0.10 to 0.37 ns in every converter run (`signoff sim` on the working tree of commit dfd3ac3, schematic). The current-limit bench carries `benches/edges.spice` instead: breakpoints from an XSPICE square wave while the on detector or the current-limit comparator's second stage starts to move and for about 10 ns after each ARM edge, a clock that rejects any step that lands with a logic node between the rails, and the direct operating-point attempt, because gmin stepping with its XSPICE clock crashed ngspice. It also holds its steps to 50 ns, since a 300 ns step inside an on phase followed by a 0.6 ns breakpoint step once landed the off latch set and ended six of 17 on phases at tt early (doc/failures.md). The guard replaced that square wave in the converter benches because the square wave nearly tripled the points of a run even at its idle rate.
+
+A converter run starts from an output pre-charged to 1.15 V and ends by `autostop` on a measure of EN seen through a 3 us filter and a 25 us delay, after the first valley, or after the second at the typical corner without mismatch, where the efficiency is taken over the whole regulation cycle between the two valleys. `benches/measure.py` reads the waveforms that the run writes and prints every figure, among them `edge_step_ns`. Its own tests are in `tests/` (`make unit`).
 
 ### Convergence run
 
-`make convergence` runs efficiency_100mv at tt twice, with the step control above and with it tightened twofold: reltol and chgtol halved and both step clocks twice as fast. The figures are taken over the whole regulation cycle between the first and second valleys. The two runs were made on commit d99ae07 beside the clean-clone CI run, so their times are inflated by that load.
+`make convergence` runs efficiency_100mv at tt twice, with the step control above and with it tightened twofold: reltol and chgtol halved, both step clocks twice as fast and the three bounds of the guard halved. The figures are taken over the whole regulation cycle between the first and second valleys. The two runs were made with `signoff sim` on the working tree of commit dfd3ac3 beside other runs, so their times are upper bounds.
 
 | Step control | Efficiency (%) | Valley (V) | Pulses | Newton iterations | Analysis time (s) |
 |---|---|---|---|---|---|
-| reltol = 1e-3, chgtol = 5e-13, clocks gated by ARM and the on timer | 72.74 | 1.1997 | 51 | 101,610 | 302 |
-| reltol = 5e-4, chgtol = 2.5e-13, both clocks twice as fast | 72.78 | 1.1997 | 51 | 201,790 | 548 |
+| reltol = 1e-3, chgtol = 5e-13, step clocks and guard | 72.78 | 1.1997 | 51 | 168,710 | 101 |
+| reltol = 5e-4, chgtol = 2.5e-13, clocks twice as fast, guard bounds halved | 72.74 | 1.1997 | 51 | 285,810 | 190 |
 
-The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within the 0.5 points and 1 mV allowed. Before the step clocks, with reltol = 1e-4 alone, the same pair of runs moved the efficiency by 2.0 points.
+The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within the 0.5 points and 1 mV allowed. With `benches/edges.spice` in full in place of the guard the same bench read 71.37 %, a gap that is not in the pulses of the first burst and stays open (`signoff/pending`).
 
 ### Simulation time
 
@@ -145,7 +157,7 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed. |
 | `make test` | Netlists every cell, draws the oscillator core, runs the tests of the measure and model scripts, and runs the review benches at tt beside `signoff run` of `signoff/calb.toml` over every row, corner and mismatch sample, then `signoff run` of `signoff/calb_osc_core.toml` on the drawn core, and prints the open items. This is the test command. |
 
-`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners, recorded above). The 30 mV run has not been made on this design.
+`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator, openvaf and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners, recorded above). The 30 mV run has not been made on this design.
 
 The schematics in `xschem/` are the sources, drawn and edited by hand. The oscillator core's layout is drawn by the Magic script `layout/calb_osc_core.tcl`, and no GDS is kept in the project.
 
@@ -159,7 +171,7 @@ The project needs `signoff`, the sign-off command of this design flow. It judges
 | `spice/calb_boost.spice` | The top level, joining the leaves by hand |
 | `layout/` | The Magic script that draws the oscillator core |
 | `model/` | The real-number SystemVerilog model, its Verilator testbench and its reference page |
-| `benches/` | ngspice testbenches, one per row of the specification, block benches, the bench board, solver settings and step clocks, `measure.py`, the model bench `model.py` with its block decks, and the configurations of the runs outside CI (`long.toml`, `crossed.toml`) |
+| `benches/` | ngspice testbenches, one per row of the specification, block benches, the bench board, solver settings, step clocks and the Verilog-A step guard, `measure.py`, the model bench `model.py` with its block decks, and the configurations of the runs outside CI (`long.toml`, `crossed.toml`) |
 | `tests/` | Tests of `measure.py` and `model.py` with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the converter and of the drawn oscillator core, the copies of the locked limits and the open items |
 | `doc/` | Datasheet, design review table and design failures |
