@@ -27,7 +27,6 @@ BLOCKS = {
 }
 TRANSISTOR = 'efficiency_100mv'
 MODEL_FILES = ['model/calb_model.sv', 'model/calb_model_tb.sv']
-SPICEINIT = ['set num_threads=1', 'set ng_nomodcheck', 'set norefvalue', 'set numdgt=10', 'set ngbehavior=hsa']
 
 # ramps of the block decks, in SI units
 LIMIT_SLOW = 2e3
@@ -93,6 +92,15 @@ def deck(bench, header, netlist):
     return '\n'.join([title, corner, '.include %s' % netlist] + body + ['.end', ''])
 
 
+def spiceinit(folder):
+    """signoff's start-up file for ngspice, which also loads the compiled step guard."""
+    try:
+        with open(os.path.join(folder, '.spiceinit')) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BenchError('no start-up file from signoff in %s: %s' % (folder, error.strerror))
+
+
 def start(bench, header, netlist, folder):
     """Writes a deck and starts ngspice on it in its own folder."""
     work = os.path.join(folder, bench)
@@ -100,7 +108,7 @@ def start(bench, header, netlist, folder):
     with open(os.path.join(work, 'run.sp'), 'w') as handle:
         handle.write(deck(bench, header, netlist))
     with open(os.path.join(work, '.spiceinit'), 'w') as handle:
-        handle.write('\n'.join(SPICEINIT) + '\n')
+        handle.write(spiceinit(os.environ.get('SPICE_USERINIT_DIR', '')))
     log = open(os.path.join(work, 'run.log'), 'w')
     process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     return process, work, log

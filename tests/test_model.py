@@ -100,6 +100,13 @@ class Decks(unittest.TestCase):
         self.assertFalse(any(line.lower().startswith('.include') for line in lines))
         self.assertIn('vrail rail 0 pwl(0 0 10u {vdd})', lines)
 
+    def test_start_up_file_taken_from_signoff(self):
+        self.assertIn('set ngbehavior=hsa', model.spiceinit(os.path.join(HERE, 'cases', 'spiceinit')))
+
+    def test_missing_start_up_file_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.spiceinit(os.path.join(HERE, 'cases', 'no_such_folder'))
+
     def test_missing_deck_fails(self):
         with self.assertRaises(model.BenchError):
             model.expand(os.path.join(HERE, 'cases', 'no_such_deck.sp'))
