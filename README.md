@@ -29,28 +29,28 @@ Every latch of calb_steer is static CMOS with one set and one reset, the reset w
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model row compares the real-number model with the transistors. They come from the `signoff run` of commit ed67893 made by `.ci/run` on a clean clone on 2026-12-21 (80 minutes on eight cores, 522 CPU minutes), unless a row names another run. Open items are in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model rows judge the real-number model with parameters from the block benches. They come from the `signoff run` of commit 2cfb250 made by `.ci/run` on a clean clone on 2026-12-21 (18 minutes on eight cores, 106 CPU minutes), unless a row names another run. Open items are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| valley_50mv (V) | 1.152 to 1.248 | not ended in 75 min | 1.1998 | not ended in 75 min | 1.1994 | not ended in 75 min | unmet at tt, ss_hot and ff_hot |
-| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.2001 to 1.2030 (samples 1, 2, 4) | | | | | unmet (samples 3 and 5 not ended) |
+| valley_50mv (V) | 1.152 to 1.248 | 1.1995 | 1.1998 | 1.1997 | 1.1994 | 1.1993 | met |
+| valley_50mv_mismatch (V), 5 samples at tt | 1.152 to 1.248 | 1.1951 to 1.1996 | | | | | met |
 | load_step_min (V) | at least 1.1 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | 1.1499 | met |
-| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1996 | 1.1997 | 1.1995 | 1.1996 | 1.1996 | met (with `benches/edges.spice`) |
-| efficiency_100mv (%) | at least 50 | 72.92 | | | | | met |
+| main_corners, valley after the step (V) | 1.152 to 1.248 | 1.1996 | 1.1997 | 1.1995 | 1.1996 | 1.1995 | met |
+| efficiency_100mv (%) | at least 50 | 72.82 | | | | | met |
 | main_typical, valley at 100 mV (V) | 1.152 to 1.248 | 1.1997 | | | | | met |
 | idle_current (uA) | at most 3 | 1.588 | | | | | met |
-| current_limit, highest trip after BIAS_OK (mA) | 25 to 60 | 39.9 | 29.9 | 36.0 | 47.1 | 44.3 | met |
-| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | 27.5 to 35.0 (not judged) | 34.0 to 40.1 | 43.5 to 55.5 | | met |
-| bias_startup (us) | at most 100 | 43.7 | 64.8 | 43.2 | 42.4 | 31.3 | met |
+| current_limit, highest trip after BIAS_OK (mA) | 25 to 60 | 42.2 | 31.7 | 38.0 | 49.4 | 46.3 | met |
+| current_limit_mismatch (mA), 5 samples each | 25 to 60 | | | 37.7 to 42.1 | 48.7 to 57.0 | | met |
+| bias_startup (us) | at most 100 | 43.1 | 64.9 | 44.0 | 42.3 | 31.4 | met |
 | osc_ratio, extracted core | at least 45 | 51.0 | 52.3 | 49.9 | 51.7 | 48.3 | met |
 | osc_ratio_mismatch, extracted core, 20 samples at tt | at least 45 | 47.9 to 56.8 | | | | | met |
 | osc_ratio_spread_pct | at most 20 | 5.2 | | | | | met |
-| model_agreement (points) | at most 3 | 0.15 (model 73.07 %, transistors 72.92 %) | | | | | met |
-| efficiency_50mv (%), stretch | at least 55 | not measured (the run did not end) | | | | | printed, gates nothing |
-| valley_30mv (V), stretch | 1.152 to 1.248 | not run | | | | | runs outside CI |
+| model_agreement (points) | at most 3 | 0.21 (model 73.03 %, transistors 72.82 %) | | | | | met |
+| efficiency_50mv (%), stretch | at least 55 | 63.08 | | | | | met, gates nothing |
+| valley_30mv (V), stretch | 1.152 to 1.248 | 1.1993 (outside CI) | | | | | met, gates nothing |
 
-The oscillator core's own configuration (`signoff/calb_osc_core.toml`, DRC, LVS and the extracted core's ratio at every corner) gives SIGNOFF PASS in the same CI run, with an area of 40,188 um2.
+The oscillator core's own configuration (`signoff/calb_osc_core.toml`, DRC, LVS, the extracted core's ratio at every corner and its planted fault) gives SIGNOFF PASS in the same CI run, with an area of 40,188 um2.
 
 The project's own rows, from the design review, in the same runs:
 
@@ -59,23 +59,23 @@ The project's own rows, from the design review, in the same runs:
 | pfet_leakage (uA) | at most 2 | 0.000004 | 0.000001 | 0.0028 | 0.000001 | 0.0111 | met |
 | nfet_leakage (uA) | at most 2 | 0.0018 | 0.000005 | 0.053 | 0.000034 | 0.266 | met |
 | dead_time, pfet open to nfet closed (ns) | 5 to 15 | 8.81 | 12.69 | 13.47 | 5.63 | 6.80 | met |
-| short_on_phases, 50 mV | 0 | not ended | 0 | not ended | 0 | not ended | not measured where the run did not end (0 in samples 1, 2, 4) |
-| pfet_closures per off phase, 50 mV | at most 1 | not ended | 1 | not ended | 1 | not ended | unmet (2 in sample 2) |
-| en_edges within 2 us, 50 mV | at most 1 | not ended | 1 | not ended | 1 | not ended | not measured where the run did not end (1 in samples 1, 2, 4) |
+| short_on_phases, 50 mV | 0 | 0 | 0 | 0 | 0 | 0 | met (0 in every sample) |
+| pfet_closures per off phase, 50 mV | at most 1 | 1 | 1 | 1 | 1 | 1 | met (1 in every sample) |
+| en_edges within 2 us, 50 mV | at most 1 | 1 | 1 | 1 | 1 | 1 | met (1 in every sample) |
 | en_edges_ramp, fbc bench | exactly 2 | 2 | 2 | 2 | 2 | 2 | met |
-| lx_high_time, 300 mV (ns) | at most 20 | 11.4 | 4.3 | 16.8 | 8.5 | 1.9 | met (with `benches/edges.spice`) |
-| current_limit_lowest, lowest trip after BIAS_OK (mA) | 25 to 60 | 37.7 | 27.0 | 33.7 | 45.3 | 43.0 | met |
-| current_limit_lowest_mismatch (mA), 5 samples each | 25 to 60 | | 24.4 to 32.4 | 31.5 to 38.2 | 41.4 to 54.6 | | unmet at ss_cold (sample 4) |
-| model_checks, failed checks of the model's testbench | 0 | 0 | | | | | met (`signoff sim` of the model bench, commit a4c5a15) |
-| model_reverse_current, over the model's map (mA) | at most 2 | 0 | | | | | met (same run) |
+| lx_high_time, 300 mV (ns) | at most 20 | 11.4 | 4.3 | 16.8 | 5.2 | 1.9 | met |
+| current_limit_lowest, lowest trip after BIAS_OK (mA) | 25 to 60 | 41.4 | 31.4 | 37.3 | 48.6 | 45.4 | met |
+| current_limit_lowest_mismatch (mA), 5 samples each | 25 to 60 | | 31.1 to 37.1 | 36.8 to 41.3 | 47.8 to 56.1 | | met |
+| model_checks, failed checks of the model's testbench | 0 | 0 | | | | | met |
+| model_reverse_current, over the model's map (mA) | at most 2 | 0 | | | | | met |
 
-The current-limit bench judges only the on phases that ILIM ended after BIAS_OK, runs to 110 us with steps held to 50 ns (Simulation), and ended every on phase at ILIM at every corner and sample. Its lowest trip is the first after BIAS_OK: 37.7 against 39.9 mA at tt and 27.0 against 29.9 mA at ss_cold, climbing over about four pulses; before the settle timer of calb_bias, the first trip at ss_cold read 20.1 mA (`signoff sim`, commit 7d48963). In ss_cold mismatch sample 4 the first trip reads 24.35 mA, below 25, and stays open (doc/failures.md). The mismatch runs at ss_cold are judged only by the lowest-trip row. Where no on phase follows at once, the body diode carries the 4 to 6 mA left when the zero-current comparator opens the pfet: in ff_cold mismatch sample 1 that reads 20.2 ns above VOUT + 0.5 V, which the lx_high_time row does not judge (it runs without mismatch).
+The current-limit bench judges only the on phases that ILIM ended after BIAS_OK, runs to 110 us with steps held to 50 ns (Simulation), and ended every on phase at ILIM at every corner and sample. Since calb_clc's enable edge no longer moves its mirror line, the first trip after BIAS_OK reads 0.4 to 1.4 % above the later ones, where it read 5 to 11 % below them before, and every trip rose by about 7 % (`signoff sim` of current_limit at the five corners on the working tree of commit 8c9d12d, doc/failures.md). The highest trip over the mismatch samples, 57.0 mA in ff_cold sample 3, leaves 3 mA to the 60 mA limit. The mismatch runs at ss_cold are judged only by the lowest-trip row. In the last off phase of a burst, which no on phase follows, calb_zcd drops its early offset, so the pfet opens near zero current: -0.48 mA at tt, where 3.0 mA had been left to the body diode for 39.5 ns before (`signoff sim` on the working tree of commit 272ad11).
 
-The five 50 mV runs that did not end (tt, ss_hot, ff_hot and samples 3 and 5) ran for 75 minutes against 4 to 21 minutes of analysis for those that ended, and samples 1 and 2, which had not ended in the clean-clone run of commit 5fa4fa5, ended here: which runs strand moves with any change, as the solver fault of converter_step_control does (doc/failures.md). With the clocks of `benches/edges.spice` added, the tt run ran to its 5 ms limit with a valley of 1.1995 V, no short on phase, one pfet closure per off phase and one EN edge, at 1,037,000 Newton iterations and 1,614 s of analysis beside the CI run (`signoff sim`, working tree of commit ed67893 with that file included; schematic).
+Every 50 mV run ends with the step guard of `benches/guard.spice` (Simulation), with no short on phase, one pfet closure per off phase and one EN edge. The run at tt goes on to its second valley, for the efficiency over a whole regulation cycle. The 30 mV stretch run (`signoff sim benches/long.toml regulation_30mv --corner tt`, working tree of commit 8217908, outside CI) regulated with a valley of 1.1993 V and 50.6 % efficiency over 1,414 pulses, with no short on phase and one EN edge, but one off phase with two pfet closures, at 3,100,000 Newton iterations and 2,128 s of analysis.
 
-The model bench measures its parameters with block decks at the corner: T_ON 8.31 us, T_OFF 164 ns, nfet 0.300 and pfet 1.341 ohm, current-limit trip 39.6 mA, zero-current comparator 5.0 mV early with 37 ns delay, feedback thresholds 0.59984 and 0.60543 V at FB.
+The model bench measures its parameters with block decks at the corner: T_ON 8.31 us, T_OFF 164 ns, nfet 0.300 and pfet 1.341 ohm, current-limit trip 39.1 mA, zero-current comparator 5.1 mV early with 37 ns delay, feedback thresholds 0.59985 and 0.60543 V at FB.
 
-The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 16.6 mA at 50 mV and 35.7 mA at 400 mV over the first 200 us, with reverse peaks of 0.23 and 0 mA; `zcd` a delay of -91.1 ns on the 40 mV/us ramp and -27.3 ns on the 80 mV/us ramp (negative is early), an early offset of 5.5 mV, a false ZC of 0.35 mV after ARM, and 14.9 uA drawn from VOUT while armed. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
+The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak inductor current of 14.8 mA at 50 mV and 38.3 mA at 400 mV over the first 200 us, with reverse peaks of 0.17 and 0 mA; `zcd` a delay of -91.2 ns on the 40 mV/us ramp and -27.2 ns on the 80 mV/us ramp (negative is early) and an early offset of 5.5 mV while EN is high, and +8.3 and +21.7 ns with 1.5 mV while EN is low, a false ZC of 0.35 mV after ARM, and 15.0 uA drawn from VOUT while armed; `clc` a trip of 10.15 mV at the sense resistor and delays of 58.9 and 140.7 ns on its slow and fast ramps. The switches bench reads the pfet at 1.34 ohm and the nfet at 0.300 ohm at tt.
 
 ### Crossed corners
 
@@ -135,18 +135,18 @@ The efficiency moves by 0.04 points and the valley by less than 0.1 mV, within t
 
 ### Simulation time
 
-Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone CI run of commit ed67893, where more than eight runs shared eight cores for most of the run, so they bound the CPU time from above.
+Each converter run prints its Newton iterations, time points and analysis time (`measure.py usage`). The figures below come from the clean-clone CI run of commit 2cfb250, where up to eight runs shared eight cores, so they bound the CPU time from above.
 
 | Bench | Simulated | Pulses | Newton iterations | Points | Analysis time (s) |
 |---|---|---|---|---|---|
-| efficiency_100mv, tt | to the second valley | 51 | 114,197 | 30,574 | 106 |
-| regulation_50mv, ss_cold | to the first valley | 154 | 254,712 | 61,101 | 268 |
-| regulation_50mv, ff_cold | to the first valley | 214 | 1,380,720 | 106,454 | 1,264 |
-| regulation_50mv, samples 1, 2 and 4 at tt | to the first valley | 131 to 204 | 236,027 to 304,903 | 49,456 to 60,671 | 239 to 324 |
-| regulation_50mv, tt, ss_hot, ff_hot and samples 3 and 5 | not ended | | | | stopped at 4,500 |
-| load_step, every corner, with `benches/edges.spice` | to the first valley after the step, the second at tt | 35 to 53 | 275,831 to 447,163 | 95,106 to 174,254 | 383 to 711 |
+| efficiency_100mv, tt | to the second valley | 51 | 167,916 | 42,171 | 114 |
+| regulation_50mv, tt | to the second valley | 188 | 467,843 | 97,319 | 310 |
+| regulation_50mv, ss_cold, ss_hot and ff_hot | to the first valley | 140 to 195 | 333,030 to 436,118 | 76,070 to 108,972 | 247 to 302 |
+| regulation_50mv, ff_cold | to the first valley | 215 | 1,266,690 | 129,739 | 782 |
+| regulation_50mv, samples 1 to 5 at tt | to the first valley | 119 to 174 | 310,751 to 423,252 | 68,255 to 85,150 | 213 to 286 |
+| load_step, every corner | to the first valley after the step, the second at tt | 35 to 53 | 113,186 to 353,639 | 30,943 to 53,136 | 74 to 224 |
 
-A 50 mV pulse costs about 1,500 to 1,800 Newton iterations at tt and ss_cold but about 6,500 at ff_cold, where the logic nodes take more iterations a point; a load-step pulse with the edge control of `benches/edges.spice` costs 6,600 to 11,200. The whole CI run took 80 minutes on eight cores and 522 CPU minutes, against 30 minutes and 150 CPU minutes, and the five 50 mV runs that did not end took 75 minutes each; both stay open in `signoff/pending`.
+A 50 mV pulse costs about 2,500 to 2,700 Newton iterations at tt and ss_cold but about 5,900 at ff_cold, where the logic nodes take more iterations a point. The whole CI run took 18 minutes on eight cores and 106 CPU minutes, within 30 minutes and 150 CPU minutes, but regulation_50mv at ff_cold alone takes 13 minutes of analysis against the plan's 10 CPU minutes a bench (`signoff/pending`).
 
 ## Use
 
@@ -157,7 +157,7 @@ Two commands set everything up on a fresh machine with the SKY130 kit under `PDK
 | `make main` | Netlists the cells and runs the converter at 100 mV input and 50 uA load at the typical corner, printing the valley and the efficiency. It exits non-zero while a row that it judges is missed. |
 | `make test` | Netlists every cell, draws the oscillator core, runs the tests of the measure and model scripts, and runs the review benches at tt beside `signoff run` of `signoff/calb.toml` over every row, corner and mismatch sample, then `signoff run` of `signoff/calb_osc_core.toml` on the drawn core, and prints the open items. This is the test command. |
 
-`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator, openvaf and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners, recorded above). The 30 mV run has not been made on this design.
+`bash .ci/run` installs the Debian packages that the project uses, checks for the tools it takes from the machine (xschem, ngspice, Magic, Netgen, KLayout, Verilator, openvaf and signoff), makes an empty home folder with the `.xschem` folder that xschem needs, and runs `make test`. One bench at one corner runs with `make bench BENCH=idle CORNER=tt`, the model bench with `make model` and the model's own testbench with `make model-tb`. `make layout` draws the oscillator core with Magic into `build/layout/`. Longer runs are make targets outside CI: `make convergence` (the convergence run, recorded above), `make regulation-30mv` (the 30 mV stretch row) and `make crossed` (the block benches at crossed corners, recorded above). The 30 mV run was last made on the working tree of commit 8217908 (Results).
 
 The schematics in `xschem/` are the sources, drawn and edited by hand. The oscillator core's layout is drawn by the Magic script `layout/calb_osc_core.tcl`, and no GDS is kept in the project.
 
