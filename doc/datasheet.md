@@ -31,29 +31,33 @@ CALB is an asynchronous PFM boost converter for SKY130 that regulates the valley
 
 The feedback comparator asserts EN when the divided output falls below VREF. The steering latch then starts an on phase: the anti-ring switch opens, the low-side nfet closes and C_ON charges. The on phase ends when the on detector fires or when the current limit trips after its blanking time, whichever comes first. A falling EN never shortens an on phase.
 
-In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
+In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The comparator trips a few millivolts early while EN is high, so that the next on phase takes over what current is left, and drops that offset while EN is low, so that the last pulse of a burst opens the pfet near zero current. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
 On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19.2 to 40.5 us later than its judgement of the core current alone (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic), once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). While VOUT is below the zero-current comparator's headroom, LXHI is held low and ZC comes from a rail-powered LX detector, so the body diode charges the output and the off phase still ends at zero current.
 
 ## Electrical characteristics
 
-All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit ed67893 on a clean clone (2026-12-21). The README gives each figure per corner, and the rows still unmet are listed in `signoff/pending`.
+All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit 2cfb250 on a clean clone (2026-12-21), which signed off with SIGNOFF PASS, except the 30 mV row, which comes from a run outside CI on the working tree of commit 8217908. The README gives each figure per corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output valley | 50 mV, 20 uA, ss_cold and ff_cold (tt, ss_hot and ff_hot not ended) | 1.1994 | | 1.1998 | V | schematic |
-| Output valley | 50 mV, 20 uA, mismatch samples 1, 2 and 4 at tt (3 and 5 not ended) | 1.2001 | | 1.2030 | V | schematic |
+| Output valley | 50 mV, 20 uA, corners | 1.1993 | 1.1995 | 1.1998 | V | schematic |
+| Output valley | 50 mV, 20 uA, 5 mismatch samples at tt | 1.1951 | | 1.1996 | V | schematic |
+| Output valley | 30 mV, 20 uA, tt | | 1.1993 | | V | schematic |
 | Output valley | 100 mV, 50 uA, tt | | 1.1997 | | V | schematic |
 | Valley after a 5 to 100 uA step | 100 mV, corners | 1.1995 | 1.1996 | 1.1997 | V | schematic |
 | Lowest output across the step, from the 1.15 V pre-charge | 100 mV, corners | 1.1499 | | | V | schematic |
-| Efficiency | 100 mV, 50 uA, tt | | 72.9 | | % | schematic |
-| Efficiency | 50 mV, 20 uA, tt | | not measured | | % | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 72.8 | | % | schematic |
+| Efficiency | 100 mV, 50 uA, tt | | 73.0 | | % | model |
+| Efficiency | 50 mV, 20 uA, tt | | 63.1 | | % | schematic |
+| Efficiency | 30 mV, 20 uA, tt | | 50.6 | | % | schematic |
 | Rail idle current | 1.8 V, 27 C, no switching | | 1.588 | | uA | schematic |
-| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, corners | 27.0 | 37.7 | 45.3 | mA | schematic |
-| Peak inductor current at the limit, highest trip | 300 mV, corners | 29.9 | 39.9 | 47.1 | mA | schematic |
-| Peak inductor current at the limit, highest trip | 300 mV, 5 samples each at ff_cold and ss_hot | 34.0 | | 55.5 | mA | schematic |
-| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, 5 samples each at ss_cold, ff_cold and ss_hot | 24.4 | | 54.6 | mA | schematic |
-| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 31.3 | 43.7 | 64.8 | us | schematic |
+| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, corners | 31.4 | 41.4 | 48.6 | mA | schematic |
+| Peak inductor current at the limit, highest trip | 300 mV, corners | 31.7 | 42.2 | 49.4 | mA | schematic |
+| Peak inductor current at the limit, highest trip | 300 mV, 5 samples each at ff_cold and ss_hot | 37.7 | | 57.0 | mA | schematic |
+| Peak inductor current at the limit, lowest trip after BIAS_OK | 300 mV, 5 samples each at ss_cold, ff_cold and ss_hot | 31.1 | | 56.1 | mA | schematic |
+| Time with LX above VOUT + 0.5 V, per pulse | 300 mV, corners | 1.9 | 11.4 | 16.8 | ns | schematic |
+| Bias start-up, from the rail ramp | 10 us rail ramp, corners | 31.4 | 43.1 | 64.9 | us | schematic |
 | T_ON/T_OFF | corners | 48.3 | 51.0 | 52.3 | | extracted core |
 | T_ON/T_OFF | 20 mismatch samples, tt | 47.9 | | 56.8 | | extracted core |
 | Feedback comparator hysteresis at FB | corners | 4.62 | 5.57 | 6.82 | mV | schematic |
@@ -62,7 +66,8 @@ All figures come from the schematic, with the oscillator core simulated from the
 | pfet off leakage, 1.1 V across | corners | | | 0.011 | uA | schematic |
 | nfet off leakage, LX at 1.2 V | corners | | | 0.266 | uA | schematic |
 | Dead time, pfet open to nfet closed | corners | 5.63 | 8.81 | 13.47 | ns | schematic |
-| Zero-current comparator early offset | tt | | 5.5 | | mV | schematic |
+| Zero-current comparator early offset, EN high | tt | | 5.5 | | mV | schematic |
+| Zero-current comparator early offset, EN low | tt | | 1.5 | | mV | schematic |
 | Oscillator core area | drawn | | 40,188 | | um2 | layout |
 
-At tt, ss_hot, ff_hot and in mismatch samples 3 and 5 the 50 mV run had not ended after its 75 minute limit, so those valleys are not measured, and the valleys stay open; with the finer step control of `benches/edges.spice` the run at tt gave 1.1995 V (README). The lowest trip at the current limit is the first after BIAS_OK; in ss_cold mismatch sample 4 it reads 24.4 mA, below the 25 mA limit, which stays open. The converter figures of the 50 and 100 mV runs come from runs whose step control does not resolve the start of each off phase; with the finer control, efficiency_100mv at tt read 71.37 % instead of 72.74 % in an earlier comparison (README, Simulation), so they stand as open. The load step and the current limit carry the finer control. The time LX spends above VOUT + 0.5 V in one pulse at 300 mV is 1.9 to 16.8 ns over the corners, against 20 ns.
+The converter benches bound the solver step with the step guard described in the README, so every switching edge of the figures above falls inside a step of at most 0.37 ns. With the older breakpoint control of the current-limit bench in its place, the 100 mV efficiency read 71.37 %, a gap that is not explained yet (README, Simulation). The highest trip at the current limit over mismatch, 57.0 mA in ff_cold sample 3, leaves 3 mA to the 60 mA limit. The 30 mV run had one off phase with two pfet closures. The plan's budgets that are still missed (current-limit offset and delay, zero-current comparator late offset, feedback comparator hysteresis and current, oscillator fixed delay) are listed in `signoff/pending`.
