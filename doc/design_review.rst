@@ -211,7 +211,7 @@ Found in the converter runs
 Status
 ------
 
-The figures come from the runs named in the README's results, mainly the clean-clone run of commit ed67893.
+The figures come from the runs named in the README's results, mainly the clean-clone run of commit 2cfb250.
 
 .. list-table::
    :header-rows: 1
@@ -222,25 +222,25 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - Notes
    * - R1
      - fixed
-     - ``empty`` at tt peaks at 15.3 mA (50 mV) and 37.4 mA (400 mV) over the first 200 us, with reverse peaks of 0.17 and 0.03 mA, with the reworked zero-current comparator. The whole charge to 1.2 V is run by the model's testbench only.
+     - ``empty`` at tt peaks at 14.8 mA (50 mV) and 38.3 mA (400 mV) over the first 200 us, with reverse peaks of 0.17 and 0 mA. The whole charge to 1.2 V is run by the model's testbench only.
    * - R2
      - fixed
      - ``bias_startup`` reads at most 0.13 uA of inductor current during its 10 us rail ramp at any corner.
    * - R3
      - fixed
-     - ``current_limit_mismatch`` reads 34.0 to 40.1 mA at ss_hot and 43.5 to 55.5 mA at ff_cold over five samples each. The comparator's offset budget stays open, and the lowest trip of ss_cold sample 4 reads 24.35 mA (listed).
+     - ``current_limit_mismatch`` reads 37.7 to 42.1 mA at ss_hot and 48.7 to 57.0 mA at ff_cold over five samples each, and ``current_limit_lowest_mismatch`` 31.1 to 37.1 mA at ss_cold. The comparator's offset and delay budgets stay open (listed).
    * - 10
      - fixed
-     - Step clocks gated by ARM, by the on timer's ramp and by EN resolve the switching. The convergence run moves efficiency_100mv by 0.04 points and the valley by less than 0.1 mV. The longest step across an NG edge is 0.1 to 83 ns in the converter runs.
+     - Step clocks gated by ARM, by the on timer's ramp and by EN, and the step guard of ``benches/guard.spice``, resolve the switching. The convergence run moves efficiency_100mv by 0.04 points and the valley by less than 0.1 mV. The longest step across an NG edge is at most 0.37 ns in every converter run.
    * - 11
      - fixed
      - ``pfet_leakage`` reads at most 0.011 uA, ``nfet_leakage`` at most 0.27 uA, both at ff_hot.
    * - 12
-     - open, listed
-     - ``short_on_phases`` reads 0 in every 50 mV run that ended; the runs at tt, ss_hot, ff_hot and in samples 3 and 5 did not end. Before the settle timer it read 2 at tt and 1 in sample 4, on phases of about 47 ns that started with about 3 mA still flowing, not explained.
+     - fixed
+     - ``short_on_phases`` reads 0 in every 50 mV run at every corner and in every sample. Before the step guard it read 2 at tt and 1 in sample 4, on phases of about 47 ns that started with about 3 mA still flowing; the guard showed phase latches set inside one solver step (doc/failures.md).
    * - 13
      - fixed at block level
-     - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads 1 in the 50 mV runs that ended.
+     - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads 1 in every 50 mV run.
    * - 14
      - fixed
      - calb_zcd takes its armed current from a mirror of IB, holds PG with a replica, and has no kick capacitors. Delay plus 3-sigma late offset is over 40 ns at ss_cold by the strict reading (listed).
@@ -254,14 +254,26 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - fixed
      - calb_steer holds no state on a capacitor, and the pfet bound comes from the oscillator's third half.
    * - 18
-     - partly fixed
-     - Zero seen follows LXHI, but ``pfet_closures`` reads 2 in mismatch sample 2.
+     - fixed
+     - Zero seen follows LXHI, and ``pfet_closures`` reads 1 in every 50 mV run; the 2 of an earlier mismatch sample came with steps across the start of an off phase. The 30 mV run outside CI had one off phase with 2.
    * - 19
-     - open, listed
-     - regulation_50mv takes 4 to 21 minutes of analysis a run where it ends, and CI 80 minutes. The 30 mV bench runs outside CI.
+     - partly fixed
+     - regulation_50mv takes 213 to 782 s of analysis a run, and CI 18 minutes and 106 CPU minutes on eight cores. ff_cold alone is over 10 CPU minutes (listed). The 30 mV bench runs outside CI, 2,128 s at tt.
    * - 20
      - fixed
-     - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners once the current-limit bench resolves the start of each off phase (``benches/edges.spice``); the 429 ns at ff_hot and 168 ns at ss_cold came from solver steps across that start, which set the timers' detector latches so that the pfet never closed. The body diode still carries the 4 to 6 mA left when the zero-current comparator opens the pfet early, for up to 31.8 ns in one mismatch sample at ff_cold.
+     - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners. The 429 ns at ff_hot and 168 ns at ss_cold of earlier runs came from solver steps across the start of an off phase, and the 41.9 ns at tt after case 23's fix from the end of a burst (case 24).
    * - 21
      - fixed
      - 10,400 um, 1.34 ohm and 16.6 pC drawn from VOUT per PG cycle at tt; ``dead_time`` reads 5.63 to 13.47 ns.
+   * - 22
+     - fixed
+     - ``bias_startup`` reads 31.4 to 64.9 us, and ``current_limit_lowest`` 31.4 to 48.6 mA over the corners.
+   * - 23
+     - fixed
+     - The first trip after BIAS_OK reads 0.4 to 1.4 % above the later ones (runs of the working tree of commit 8c9d12d); ``current_limit_lowest_mismatch`` reads 31.1 mA at least.
+   * - 24
+     - fixed
+     - ``lx_high_time`` reads 11.4 ns at tt, with the last opening of a burst at -0.48 mA (runs of the working tree of commit 272ad11), and 12.0 ns at ss_passives_low.
+   * - 25
+     - fixed
+     - With the comparator's sinks swapped, the model reads 71.99 % against 73.74 % for the transistors; ``model_reverse_current`` catches that planted fault at 9.37 mA.
