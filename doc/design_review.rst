@@ -237,7 +237,7 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - ``pfet_leakage`` reads at most 0.011 uA, ``nfet_leakage`` at most 0.27 uA, both at ff_hot.
    * - 12
      - fixed
-     - ``short_on_phases`` reads 0 in every 50 mV run at every corner and in every sample. Before the step guard it read 2 at tt and 1 in sample 4, on phases of about 47 ns that started with about 3 mA still flowing; the guard showed phase latches set inside one solver step (doc/failures.md).
+     - ``short_on_phases`` reads 0 in every 50 mV run at every corner and in every sample. Before the step guard it read 2 at tt and 1 in sample 4, on phases of about 47 ns that started with about 3 mA still flowing. They were not traced; the work on the guard found phase latches landing set inside one solver step (doc/failures.md), a likely cause.
    * - 13
      - fixed at block level
      - The reworked calb_fbc gives exactly 2 EN edges on the slow ramp at every corner and one edge for 24 bumps of 30 mV across its lower threshold. ``en_edges`` reads 1 in every 50 mV run.
