@@ -110,6 +110,10 @@ The 250 us and 290 us windows below are scratch decks of the converter benches c
 - **Diode switch starved at one ss corner.** An nfet alone, source at PG near 0.75 V, lost its drive to body effect at ss_hot, the reference pfet fell into triode and the comparator never tripped on the slow ramp (offset read -1200 mV). An lvt pfet alone left 0.23 to 0.27 V across it at ss_cold, where PD sits near 0.78 V, and the offset fell to 3.3 mV with a 44 ns delay on the 80 mV/us ramp. The diode is now closed by a transmission gate.
 - **Output stage leakage.** Output pfets of W = 2 L = 0.15 leaked 0.39 uA from the rail at ff_hot while disarmed. At L = 0.25 and W = 1 the block draws under 0.001 uA from the rail there.
 - **Threshold lost with a save list.** The block testbench took its logic threshold as `{vdd/2}` in the control block, which reads the vector of node vdd. Once the testbench saved only the nodes it measures, that vector was gone and every timing measure failed. The threshold is now half the rail measured at 60 us.
+- **Body-diode tail at the end of a burst.** With the higher trips of the reworked calb_clc, current_limit at tt read 41.9 ns above VOUT + 0.5 V in its last pulse. The built-in early offset (129 against 110 units) opened the pfet with 3.0 mA flowing, EN was low, so no on phase took the current over, and the body diode carried it for 39.5 ns; the same tail gave 52.5 ns at ss_passives_low. The comparator now adds 10 reference units while EN is low, so the last off phase of a burst opens near zero current: 11.4 ns at tt with the pfet opening at -0.48 mA, and 12.0 ns at ss_passives_low (`signoff sim` on the working tree of commit 272ad11, schematic).
+- **A smaller offset on every pulse was not taken.** The same 10 units on every pulse made the comparator late by 42 to 44 ns on the 80 mV/us ramp at ss_cold and ff_cold before mismatch, and mid-burst that lateness turns into reverse current in the next pulse.
+- **What the end-of-burst opening costs.** Where the EN-low trip is late, the last opening of a burst leaves a small reverse current: -1.4 mA at ff_cold and ff_hot and -2.1 mA in ff_cold mismatch sample 2. LX then sits at -0.3 to -0.5 V on the nfet's drain diode for 38 to 58 ns, about 0.2 nC of output charge per burst, with no pulse after it to spoil. With EN low the late side at ss_cold reads about 61 ns, nominal plus 3 sigma over 7 samples on the 80 mV/us ramp.
+- **Spurious on phase in an idle stretch.** Without the step guard, efficiency_100mv at tt printed one short on phase, an 89 ns NG pulse with EN low in a 15.75 ns step right after a 1 us step, and another at a different place on the tree before the change, so a latch landed in a wrong state inside a step. The converter benches carry the guard since.
 
 ## Oscillator bench
 
@@ -142,4 +146,8 @@ The 250 us and 290 us windows below are scratch decks of the converter benches c
 - **Operating point that overflowed.** With the timer added, the direct Newton attempt of the operating point at t = 0 (rail at 0 V) reached node voltages that overflow a power in the kit's resistor model, in bias_startup at ss_cold and ff_cold and in idle at ss_cold. ngspice prints an error, which voids the run, and then finds the point by gmin stepping. `benches/solver.spice` now sets `noopiter`, so the operating point of every bench that includes it starts from gmin stepping. `benches/edges.spice` sets it back for the benches that include it (current_limit and load_step): gmin stepping with its XSPICE clock crashed ngspice ("corrupted size vs. prev_size") at ff_cold and ss_cold, in current_limit, while the direct attempt there succeeds at every corner and sample run.
 - **On phases ended by a solver step.** In the current-limit bench at tt (`signoff sim` on the working tree committed as 1af100e), six of 17 on phases ended at about 31 mA with ILIM, DONE_ON and ARM all low: after a 300 ns step in the on phase, the first 0.6 ns step at a breakpoint of `benches/edges.spice` landed the off latch in its set state. The highest-peak measure hid them. With bypass off the same happened; with steps held to 50 ns every on phase ended at ILIM, so the current-limit bench now runs with a 50 ns limit. The converter benches keep 1 us steps inside the on phase (converter_step_control in `signoff/pending`).
 - **First trip after an idle stretch.** Even with the reference settled, the first trip after BIAS_OK reads 5 to 11 % below the later ones (37.7 against 39.9 mA at tt, 27.0 against 29.9 mA at ss_cold, clean-clone run of commit ed67893), and climbs over about four pulses. At ss_cold the mirror line PB of calb_clc jumps 14 mV towards the rail as CLC_ON rises in the first on phase, which lowers the reference current, and recovers over microseconds; in later pulses it starts lower and jumps about 10 mV. In a deck made from the clc block bench for this (eight 3 us on phases after 40 us with CLC_ON low, on a 4 mV/us sense ramp; not kept in the project), at ss_cold, as CLC_ON rises, PB rises 14.7 mV while the source node SWS of 23 mirror units rises 0.125 V to the rail and the drains SWA and SWR of 21 further units fall 0.405 and 0.234 V from it: the source step lifts PB through the units' gate-source capacitance and the drain steps pull it down, and the source step wins. PB then recovers over microseconds from its 100 nA diode. Its eight on phases trip at 9.64, 10.41, 10.59 and then 10.65 mV. A capacitor from PB to ONB, which falls as CLC_ON rises, turns it round with 0.1 pF already (12.15 against 11.28 mV) and moves every trip by 6 %, so it would have to match a charge of about 0.1 pC within tens of femtofarads at every corner; it was tried in that deck only and not taken. In ss_cold mismatch sample 4 this first trip falls to 24.35 mA, below 25 (listed).
+- **Enable kick removed.** The second stage's tail was ten L = 8 units on SWS, which made 23 source-switched mirror units against 21 drain-switched ones, and the source-switched charge won. The tail is now two W = 2.5, L = 2 devices carrying about 1.05 uA, so 13 source-switched units remain against 21 drain-switched ones, and their charges on PB cancel. The first trip after BIAS_OK then reads 0.4 to 1.4 % above the later ones, and ss_cold mismatch sample 4 reads 28.98 mA (`signoff sim` of current_limit on the working tree of commit 8c9d12d, schematic; 31.08 mA in the clean-clone run of commit 2cfb250). Shortening M17 as well tipped the balance the other way (first trip 1.2 % high), and moving M30 and M15 to drain switching tipped it by 3 %.
+- **Every trip was low, not only the first.** At tt the kick also left PB about 5 mV above its idle value at the trip in later phases, so every trip read about 7 % low. With the kick gone the highest peaks rose to 42.2 mA at tt and 57.0 mA in ff_cold mismatch sample 3, 3 mA under the 60 mA limit.
+- **The kick hid the comparator's delay.** The clc bench read negative delays because the kick pulled each ramp's trip below the slow-ramp reference, which is taken 50 us into a phase. The delays now read 141 ns at tt and 143 ns at ss_cold on the 4.6 mV/us ramp, against 100 ns (listed). The delay itself barely moved: with the ramp 34 us into the on phase, a scratch deck read 123 and 127 ns for the old circuit and 128 and 136 ns for the new.
+- **False ILIM in the clc bench at ff_cold_low.** ILIM rises in the bench's first on phase, 2 us after IB starts, while G is still at 0.01 to 0.36 V, so DEC sits above VM in the old and the new circuit alike. The old tail stayed quiet only because it took about 1 us to lift T2 from -0.4 V in a 1 us phase. The converter starts no on phase in that state, because BIAS_OK comes later, and current_limit at ff_cold_low is normal.
 - **Load step stranded after the timer.** In the clean-clone run of commit b94e3ee, whose only change to the converter benches was the later BIAS_OK and `noopiter`, load_step at ss_hot stopped switching after 19 pulses at 0.23 ms and crawled on to its 2.5 ms limit (1,024,828 Newton iterations), and regulation_50mv did not end within an hour at tt, ss_hot and in mismatch samples 3 and 5, while samples 1 and 2, which had never ended before, did. Which runs strand moves with any change, as a solver fault does. load_step now carries `benches/edges.spice`, with the direct operating-point attempt and a start (`.nodeset`) of 0 V for the floating nodes of the settle timer, which kept the direct attempt at ff_cold from the overflow; all five corners then end (383 to 711 s of analysis in the clean-clone run of commit ed67893).
