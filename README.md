@@ -79,20 +79,24 @@ The review benches print, at tt in the CI run: `empty` from VOUT = 0 V a peak in
 
 ### Crossed corners
 
-`make crossed` ran the block benches once, outside CI, on commit 2d0edbc (the same circuits as the CI run) at the crossings of the specification's ranges in `benches/crossed.toml`: ss at -40 C on a 1.98 V rail (ss_cold_high), ff at 105 C on 1.62 V (ff_hot_low), ss transistors with low-ohm, low-capacitance passives at 105 C on 1.62 V (ss_passives_low), ff transistors with high passives at -40 C on 1.98 V (ff_passives_high) and ff at -40 C on 1.62 V (ff_cold_low). Every block still works at every crossing: the steering latch runs its whole event sequence, the feedback comparator gives exactly 2 EN edges with 4.55 to 6.58 mV of hysteresis, and the dead time reads 6.78 to 9.77 ns. The two current-limit rows and the LX row of the table come instead from `signoff sim benches/crossed.toml current_limit` at each crossing on the working tree committed as 1af100e, with the settle timer of BIAS_OK and the 50 ns steps of that bench; every on phase there ended at ILIM. The other benches were not run again at the crossings after that change.
+`make crossed` ran the block benches once, outside CI, on the working tree of commit 6f40a81 (the circuits of the CI run) at the crossings of the specification's ranges in `benches/crossed.toml`: ss at -40 C on a 1.98 V rail (ss_cold_high), ff at 105 C on 1.62 V (ff_hot_low), ss transistors with low-ohm, low-capacitance passives at 105 C on 1.62 V (ss_passives_low), ff transistors with high passives at -40 C on 1.98 V (ff_passives_high) and ff at -40 C on 1.62 V (ff_cold_low). Every block works at every crossing: the steering latch runs its whole event sequence, the feedback comparator gives exactly 2 EN edges, every on phase of the current-limit bench ends at ILIM, and the dead time reads 6.78 to 9.77 ns.
 
 | Figure | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high | ff_cold_low | Budget or row |
 |---|---|---|---|---|---|---|
 | T_ON/T_OFF, extracted core | 53.4 | 48.0 | 46.6 | 54.2 | 51.0 | at least 45 (row), 48 (budget) |
-| Current-limit peak, highest trip (mA) | 37.0 | 38.3 | 37.7 | 45.7 | 37.6 | 25 to 60 |
-| Current-limit peak, lowest trip after BIAS_OK (mA) | 34.3 | 36.2 | 35.8 | 45.0 | 35.0 | 25 to 60 |
-| LX above VOUT + 0.5 V (ns) | 3.1 | 2.4 | 52.5 | 1.9 | 8.7 | at most 20 |
-| Zero-current comparator delay, 80 mV/us (ns) | 10.4 | -29.5 | -62.8 | 15.5 | -5.9 | 40 with the 3-sigma late offset |
-| Zero-current comparator early offset (mV) | 6.58 | 4.21 | 7.19 | 3.51 | 4.12 | |
-| Current-limit trip at the sense resistor (mV) | 10.7 | 9.0 | 8.4 | 11.5 | 8.2 | at least 10 |
+| Current-limit peak, highest trip (mA) | 39.6 | 40.1 | 39.4 | 48.4 | 39.7 | 25 to 60 |
+| Current-limit peak, lowest trip after BIAS_OK (mA) | 39.2 | 39.1 | 38.7 | 48.2 | 39.2 | 25 to 60 |
+| LX above VOUT + 0.5 V (ns) | 3.1 | 2.4 | 12.0 | 1.9 | 8.7 | at most 20 |
+| Zero-current comparator delay, 80 mV/us, EN high (ns) | 8.8 | -30.1 | -62.8 | 13.4 | -6.0 | 40 with the 3-sigma late offset |
+| Zero-current comparator early offset, EN high (mV) | 6.58 | 4.21 | 7.19 | 3.51 | 4.12 | |
+| Zero-current comparator delay, 80 mV/us, EN low (ns) | 49.5 | 29.9 | -4.6 | 54.5 | 35.8 | |
+| Zero-current comparator early offset, EN low (mV) | 3.30 | -0.57 | 2.55 | 0.21 | 0.75 | |
+| Current-limit trip at the sense resistor (mV) | 10.9 | 9.3 | 8.8 | 11.7 | 8.5 | at least 10 |
+| Current-limit comparator delay, fast ramp (ns) | 149 | 132 | 146 | 145 | 132 | 100 |
+| Feedback comparator hysteresis at FB (mV) | 4.97 | 6.50 | 6.58 | 4.77 | 4.55 | 5 |
 | Rail idle current (uA) | 1.20 | 6.44 | 2.27 | 1.16 | 1.44 | 3 at tt (row), 2.0 (budget) |
 
-What misses there: the oscillator ratio at ss_passives_low (46.6) is below the plan's 48 for an extracted core, though above the specification's 45; the time above VOUT + 0.5 V reads 52.5 ns at ss_passives_low, in the last pulse of the run, where the zero-current comparator opened the pfet with 5.4 mA still flowing and no on phase followed, so the body diode carried the rest (the other pulses there read 3.3 and 8.7 ns); the zero-current comparator is late by 15.5 ns at ff_passives_high, which leaves little room for its late offset; the current-limit trip falls to 8.2 to 9.0 mV at the low-rail crossings, below the 10 mV budget; and the rail idle current reaches 6.44 uA at ff_hot_low, where leakage dominates. The specification asks for the idle current at typical only. These are listed in `signoff/pending`.
+No row of the specification or of the design review misses there. What misses the plan's budgets: the oscillator ratio at ss_passives_low (46.6) is below the plan's 48 for an extracted core, though above the specification's 45; the current-limit trip falls to 8.5 to 9.3 mV at the low-rail crossings, below the 10 mV budget, and the comparator's delay reads 132 to 149 ns against 100 ns, as it does at the locked corners; the zero-current comparator is 13.4 ns late at ff_passives_high, which leaves little room for its late offset; and the rail idle current reaches 6.44 uA at ff_hot_low, where leakage dominates. The specification asks for the idle current at typical only. With EN low, at the end of a burst, the comparator trips late at ff_hot_low and ff_passives_high, which leaves a small reverse current to the last pulse of a burst only. These are listed in `signoff/pending`. The end-of-burst tail of 52.5 ns at ss_passives_low in the run before calb_zcd's EN input now reads 12.0 ns.
 
 ### Planted faults
 
