@@ -69,9 +69,11 @@ module calb_model_tb;
         @(posedge en);
         efficiency[row][column] = 100 * (e_load - load_start + 0.5 * c_out * (vcap * vcap - cap_start * cap_start))
                                   / (e_source - source_start + e_rail - rail_start);
-        reverse[row][column] = last_reverse;
         done[row][column] = 1;
       end
+
+      // a point that never regulates still reports its reverse current
+      always @(last_reverse) reverse[row][column] = last_reverse;
     end
   end
 
@@ -139,6 +141,8 @@ module calb_model_tb;
       for (int column = 0; column < LOADS; column++) begin
         if (!done[row][column]) begin
           line = {line, "      -"};
+          $display("map point %0.0f mV, %0.0f uA: no regulation", 1e3 * input_at(row), 1e6 * load_at(column));
+          failures++;
         end else begin
           line = {line, $sformatf(" %6.1f", efficiency[row][column])};
           if (efficiency[row][column] <= 0 || efficiency[row][column] >= 100 || !in_window(valley[row][column])) begin
@@ -151,11 +155,11 @@ module calb_model_tb;
       $display("%s", line);
     end
 
-    // largest reverse current when the pfet opened, over the map
+    // largest reverse current when the pfet opened, over every map point
     worst_reverse = 0;
     for (int row = 0; row < INPUTS; row++)
       for (int column = 0; column < LOADS; column++)
-        if (done[row][column] && reverse[row][column] > worst_reverse) worst_reverse = reverse[row][column];
+        if (reverse[row][column] > worst_reverse) worst_reverse = reverse[row][column];
     $display("model_reverse_ma = %0.4f", 1e3 * worst_reverse);
 
     // the point compared with the transistors
