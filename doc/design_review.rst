@@ -221,8 +221,8 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - Status
      - Notes
    * - R1
-     - fixed
-     - ``empty`` at tt peaks at 14.8 mA (50 mV) and 38.3 mA (400 mV) over the first 200 us, with reverse peaks of 0.17 and 0 mA. The whole charge to 1.2 V is run by the model's testbench only.
+     - open, listed
+     - The rail-powered LX detector of the fix was lost when calb_zcd was reworked, and nothing holds LXHI low below the comparator's headroom. A block deck at ss_cold with VOUT at 0.85 V gave LXHI high for the whole armed time and no ZC, so zero seen comes only from the pfet bound, while the pfet, driven by VOUT alone, lets current flow back. ``empty`` at tt peaks at 14.8 mA (50 mV) and 38.3 mA (400 mV) over its first 200 us but ends at VOUT = 4.4 and 47 mV, far below that range. The whole charge to 1.2 V is run by the model's testbench only.
    * - R2
      - fixed
      - ``bias_startup`` reads at most 0.13 uA of inductor current during its 10 us rail ramp at any corner.
@@ -273,7 +273,7 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - The first trip after BIAS_OK reads 0.4 to 1.4 % above the later ones (runs of the working tree of commit 8c9d12d); ``current_limit_lowest_mismatch`` reads 31.1 mA at least.
    * - 24
      - fixed
-     - ``lx_high_time`` reads 11.4 ns at tt, with the last opening of a burst at -0.48 mA (runs of the working tree of commit 272ad11), and 12.0 ns at ss_passives_low.
+     - ``lx_high_time`` reads 11.4 ns at tt, with the last opening of a burst at -0.48 mA (runs of the working tree of commit 272ad11), and 12.0 ns at ss_passives_low. The reverse current that the late EN-low trip leaves at the end of a burst is judged by no row (listed).
    * - 25
      - fixed
      - With the comparator's sinks swapped, the model reads 71.99 % against 73.74 % for the transistors; ``model_reverse_current`` catches that planted fault at 9.37 mA.
