@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second reading of the plan raised three more cases, and the first transistor cut and the revised plan were reviewed again. Each finding below held for the design it names. The tables give the failing case, its severity, the fix and the bench that covers it. Bench and row names are those of ``signoff/calb.toml``, and the figures of the status table come from the run it names.
+The plan was reviewed before any design work, a second reading of the plan raised three more cases, and the first transistor cut, the revised plan and the later rework of the comparators, the step guard and the model were reviewed again. Each finding below held for the design it names. The tables give the failing case, its severity, the fix and the bench that covers it. Bench and row names are those of ``signoff/calb.toml``, and the figures of the status table come from the run it names.
 
 Review of the plan
 ------------------
@@ -207,6 +207,39 @@ Found in the converter runs
      - medium
      - The next on phase takes the reverse current over when it follows at once.
      - Rows ``model_reverse_current`` and ``model_checks``; the planted fault of the swapped comparator sinks.
+
+Review of the reworked comparators, the step guard and the model
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The low-VOUT path of case R1 is missing from calb_zcd: at ss_cold with VOUT at 0.85 V, LXHI stays high and ZC never comes, so start-up from an empty output may stall near 0.85 V while the pfet lets current flow back.
+     - medium
+     - None yet; case R1 is reopened.
+     - Listed; a transistor start-up run from 0.8 to 0.9 V at ss_cold would cover it.
+   * - 27
+     - No row sees the reverse current of the late EN-low trip at the end of a burst (-1.36 mA at ss_cold, -2.1 mA in ff_cold mismatch sample 2); the model ties EN high and ``lx_high_time`` counts only LX above VOUT.
+     - medium
+     - None yet.
+     - Listed.
+   * - 28
+     - The model's testbench counted no failure for a map point that does not regulate, and took the reverse current only over the points that did, so a fault that stops regulation from the pre-charge could pass.
+     - medium
+     - Every map point that does not regulate is a failed check, and every point's reverse current counts.
+     - Rows ``model_checks`` and ``model_reverse_current``.
+   * - 29
+     - ``zcd`` drives EN from an ideal source and never lowers it while the comparator is armed.
+     - low
+     - None yet.
+     - Listed.
 
 Status
 ------
