@@ -244,7 +244,7 @@ Review of the reworked comparators, the step guard and the model
 Status
 ------
 
-The figures come from the runs named in the README's results, mainly the clean-clone run of commit 2cfb250.
+The figures come from the runs named in the README's results, mainly the clean-clone run of commit 0559759.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - Zero seen follows LXHI, and ``pfet_closures`` reads 1 in every 50 mV run; the 2 of an earlier mismatch sample came with steps across the start of an off phase. The 30 mV run outside CI had one off phase with 2.
    * - 19
      - partly fixed
-     - regulation_50mv takes 213 to 782 s of analysis a run, and CI 18 minutes and 106 CPU minutes on eight cores. ff_cold alone is over 10 CPU minutes (listed). The 30 mV bench runs outside CI, 2,128 s at tt.
+     - regulation_50mv takes 213 to 782 s of analysis a run (run of commit 2cfb250), and CI 16 minutes and 100 CPU minutes on eight cores. ff_cold alone is over 10 CPU minutes (listed). The 30 mV bench runs outside CI, 2,128 s at tt.
    * - 20
      - fixed
      - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners. The 429 ns at ff_hot and 168 ns at ss_cold of earlier runs came from solver steps across the start of an off phase, and the 41.9 ns at tt after case 23's fix from the end of a burst (case 24).
@@ -309,4 +309,4 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - ``lx_high_time`` reads 11.4 ns at tt, with the last opening of a burst at -0.48 mA (runs of the working tree of commit 272ad11), and 12.0 ns at ss_passives_low. The reverse current that the late EN-low trip leaves at the end of a burst is judged by no row (listed).
    * - 25
      - fixed
-     - With the comparator's sinks swapped, the model reads 71.99 % against 73.74 % for the transistors; ``model_reverse_current`` catches that planted fault at 9.37 mA.
+     - With the comparator's sinks swapped, the model read 71.99 % against 73.74 % for the transistors on a copy of commit a335153, and 71.96 % against 72.80 % in the faults check of commit 0559759, where ``model_reverse_current`` catches that planted fault at 9.34 mA.

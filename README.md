@@ -29,7 +29,7 @@ Every latch of calb_steer is static CMOS with one set and one reset, the reset w
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model rows judge the real-number model with parameters from the block benches. They come from the `signoff run` of commit 2cfb250 made by `.ci/run` on a clean clone on 2026-12-21 (18 minutes on eight cores, 106 CPU minutes), unless a row names another run. Open items are in `signoff/pending`.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, kit models of sky130A), except that the oscillator core is simulated from the extraction of its drawn layout in every bench, and the model rows judge the real-number model with parameters from the block benches. They come from the `signoff run` of commit 0559759 made by `.ci/run` on a clean clone on 2026-12-21 (16 minutes on eight cores, 100 CPU minutes), which gave SIGNOFF PASS, unless a row names another run. The run of commit 2cfb250 before it, with the same circuits and benches, gave the same figures. Open items are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,10 +105,10 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | Patch | Slip | Row that fails | Figure under the fault |
 |---|---|---|---|
 | `pfet_short_channel.patch` | synchronous pfet drawn at L = 0.15 um instead of 0.25 um | pfet_leakage | 141 uA of off leakage at ff_hot |
-| `zcd_sinks_swapped.patch` | the zero-current comparator's 129 and 110 sink units swapped, so it trips late | model_reverse_current | 9.37 mA of reverse current at the pfet opening over the model's map |
+| `zcd_sinks_swapped.patch` | the zero-current comparator's 129 and 110 sink units swapped, so it trips late | model_reverse_current | 9.34 mA of reverse current at the pfet opening over the model's map |
 | `osc_mirror_pattern.patch` (oscillator core) | a fourth on unit drawn in place of a shorted unit in the mirror row | osc_core_ratio | T_ON/T_OFF of 36.7 to 39.7 |
 
-The figures come from the fault runs of `signoff run --only faults` on the working tree of commit a4c5a15 (the first two, schematic) and of `signoff run signoff/calb_osc_core.toml` on that of commit a335153 (the third, extracted). The second fault moves only figures of the model among the judged rows. In its run the transistors read 73.74 % at 100 mV and 50 uA against 72.92 % without it, since the pfet opens at -7.9 mA and the next on phase takes that current over. The model, with the comparator's parameters from its block deck (10.0 mV late), reads 71.99 % there, the same reverse current at every pulse, and no start-up at 50 mV, so its own testbench counts one failed check as well.
+The figures come from the faults check of the clean-clone run of commit 0559759 (the first two from the schematic, the third from the extracted core). The second fault moves only figures of the model among the judged rows. In its run the transistors read 72.80 % at 100 mV and 50 uA against 72.82 % without it, since the pfet opens at about -8.3 mA and the next on phase takes that current over. The model, with the comparator's parameters from its block deck (10.0 mV late), reads 71.96 % there, the same reverse current at every pulse, no start-up at 50 mV and no regulation at any 50 mV point of its map, so its own testbench counts eight failed checks as well.
 
 ## Simulation
 

@@ -37,7 +37,7 @@ On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idl
 
 ## Electrical characteristics
 
-All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit 2cfb250 on a clean clone (2026-12-21), which signed off with SIGNOFF PASS, except the 30 mV row, which comes from a run outside CI on the working tree of commit 8217908. The README gives each figure per corner.
+All figures come from the schematic, with the oscillator core simulated from the extraction of its drawn layout, over the five corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). They come from the `signoff run` of commit 0559759 on a clean clone (2026-12-21), which signed off with SIGNOFF PASS, except the 30 mV row, which comes from a run outside CI on the working tree of commit 8217908. The README gives each figure per corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
