@@ -1,13 +1,7 @@
-* step guard of the converter benches (benches/step_guard.va)
-* The guard bounds the step through $bound_step, which ngspice applies when it judges the step just
-* taken, so a step that ends inside a decision is rejected and retaken short. It bounds the step to
-* 1 ns while the on detector's first inverter (DONA) rises towards its trip, for about 10 ns after
-* each edge of ARM and 20 ns after each edge of RUN_ON, to 2 ns for about 2 us after each edge of EN,
-* and to 0.1 ns while a node of the phase latch or of the pfet latch sits more than 0.3 V from both
-* rails. RUN_OFF stays 0.1 to 0.15 V below the rail through most of an off phase, hence the 0.3 V
-* band. The guard senses copies on bench nodes and loads nothing. It replaces the breakpoints of
-* benches/edges.spice in these benches, because the XSPICE square wave there nearly tripled the
-* points of a run even at its idle rate (doc/failures.md).
+* step guard of the converter benches (benches/step_guard.va, bounds in README, Simulation)
+* ngspice applies $bound_step when it judges the step just taken, so a step that ends inside a
+* decision is rejected and retaken short. The guard reads copies on bench nodes and loads nothing.
+* RUN_OFF stays 0.1 to 0.15 V below the rail through most of an off phase, hence the 0.3 V latch band.
 .param guard_decision=1n guard_latch=0.1n guard_start=2n
 bguard_rail guard_rail 0 v = v(vdd)
 bguard_dona guard_dona 0 v = v(xdut.xosc.dona)

@@ -101,14 +101,14 @@ def spiceinit(folder):
         raise BenchError('no start-up file from signoff in %s: %s' % (folder, error.strerror))
 
 
-def start(bench, header, netlist, folder):
-    """Writes a deck and starts ngspice on it in its own folder."""
+def start(bench, header, netlist, folder, init):
+    """Writes a deck and signoff's start-up file, and starts ngspice on it in its own folder."""
     work = os.path.join(folder, bench)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, 'run.sp'), 'w') as handle:
         handle.write(deck(bench, header, netlist))
     with open(os.path.join(work, '.spiceinit'), 'w') as handle:
-        handle.write(spiceinit(os.environ.get('SPICE_USERINIT_DIR', '')))
+        handle.write(init)
     log = open(os.path.join(work, 'run.log'), 'w')
     process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     return process, work, log
@@ -222,7 +222,8 @@ def transistor_efficiency(text, work):
 
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR'))
+        header, netlist, folder, init_folder = (os.environ[name] for name in
+                                                ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SPICE_USERINIT_DIR'))
         vdd = float(os.environ['SIGNOFF_VDD'])
     except (KeyError, ValueError):
         print('model: run it as a signoff command bench', file=sys.stderr)
@@ -230,11 +231,13 @@ def main():
 
     converter = None
     try:
+        init = spiceinit(init_folder)
+
         # the long transistor run beside the block decks, one at a time
-        converter = start(TRANSISTOR, header, netlist, folder)
+        converter = start(TRANSISTOR, header, netlist, folder, init)
         blocks = {}
         for bench, names in BLOCKS.items():
-            text, _ = finish(start(bench, header, netlist, folder), BLOCK_SECONDS, bench)
+            text, _ = finish(start(bench, header, netlist, folder, init), BLOCK_SECONDS, bench)
             blocks[bench] = require(figures(text), names, bench)
 
         values = parameters(blocks, vdd)

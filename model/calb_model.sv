@@ -152,9 +152,11 @@ module calb_model (
 
   // a reverse current back through the nfet's body diode, toward zero for at most duration
   task automatic return_tail(input real duration);
-    real r_return;
+    real r_return, to_zero;
     r_return = r_source + r_dcr + 2 * r_metal;
-    conduct(vin + v_diode, r_return, shorter(reach(current, vin + v_diode, r_return, 0.0), duration), 1'b0);
+    to_zero = reach(current, vin + v_diode, r_return, 0.0);
+    conduct(vin + v_diode, r_return, shorter(to_zero, duration), 1'b0);
+    if (to_zero <= duration) current = 0;
   endtask
 
   // body diode until the pfet closes, pfet until zero current and its delay or the pfet bound,
@@ -179,7 +181,6 @@ module calb_model (
     end else if (current < 0) begin
       if (-current > reverse) reverse = -current;
       if ($realtime - began < t_off) return_tail(t_off - ($realtime - began));
-      if (current > -1e-9) current = 0;
     end
 
     // pfet gate and armed comparator, both from the output
@@ -221,7 +222,6 @@ module calb_model (
       end
 
       if (current < 0) return_tail(NEVER);
-      current = 0;
       valley = lowest;
       lowest = resting();
       en = 0;

@@ -25,7 +25,7 @@ The feedback comparator asserts EN when the divided output falls below VREF, so 
 
 In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The pfet closes on LXHI, so the body diode conducts only until the latch has seen LX above VOUT. Zero current is latched as a level (zero seen) from the first ZC that follows in the same off phase, and it opens the pfet. The comparator trips a few millivolts early, so that its delay does not let the current reverse before the next on phase takes it over. While EN is low no on phase follows, and 10 more units in its reference branch remove that early offset, so the last off phase of a burst opens the pfet near zero current rather than leaving the rest to the body diode. The next on phase starts at the later of DONE_OFF and zero seen, and only while EN is high. A pulse too small to lift LX ends at DONE_OFF if ZC is high then, and the third timer half ends any pfet conduction after about T_ON/3. On a rail ramp as fast as the testbenches' 10 us, the latch is held idle while BIAS_OK is low. calb_bias raises BIAS_OK a settle time after it judges the core current established (a quarter of the core current charging 1 pF, 19.2 to 40.5 us later than before (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic)), so that the reference of the current-limit comparator has settled before the first on phase.
 
-Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a run made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
+Every latch of calb_steer is static CMOS with one set and one reset, the reset written into the gate as the winner. The PG stage of calb_driver runs from VOUT, so on the same fast ramp the pfet stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a deck outside the project's benches, not kept, made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). A level shifter brings the PG sense back to the rail for the break-before-make of the nfet.
 
 ## Results
 
