@@ -100,6 +100,8 @@ The 250 us and 290 us windows below are scratch decks of the converter benches c
 - **Current of a current source.** `i(ilx)` of a current source is no vector in ngspice. The limit deck feeds the ramp through a zero-volt ammeter.
 - **Driver charge window.** A window that ended as P_ON fell read 0.33 pC from VOUT, because the PG stage draws its charge when PG is pulled back up to VOUT. The window now runs over one whole pulse, from a fall of N_ON to its next fall, and reads 15.7 pC.
 - **Block deck stopped at a breakpoint.** The model bench's zero-current deck, run with a 2 ns step limit, stopped with "timestep too small" at node xb of the reworked comparator, at the LX edge at 36 us and, with the run ended before it, at the run's last point. Run without the step limit it ends, and its delays move by under 2 ns.
+- **Model decks without the step guard.** The clean-clone run of commit 9755c75 failed its three model rows: the model bench writes its own decks, and their start-up file did not load the compiled step guard that the efficiency deck now includes, so ngspice found no model for it. The bench now gives its decks signoff's own start-up file.
+- **Feedback thresholds on a wider ramp.** A feedback deck whose ramps spanned 1.12 to 1.28 V, tried so that a divider fault could still be measured, read the same thresholds (1.21086 and 1.19969 V at tt) but a delay of -77 ns against 52 ns on the 1.19 to 1.23 V ramps, with the fast crossing 1.2 ms after the slow one instead of about 0.25 ms (scratch run of `signoff sim signoff/calb.toml model --corner tt` on the working tree of commit a335153, not kept). The delay that the model takes therefore depends on what precedes the ramps, and the deck was left as it was.
 - **Reverse current lost in a diode.** With the zero-current comparator's sinks swapped in a scratch copy (the planted fault of `tests/faults/zcd_sinks_swapped.patch`), its block deck read 10.0 mV late, and the model read 65.18 % at 100 mV and 50 uA against 73.74 % for the transistors, 8.57 points apart (`signoff sim signoff/calb.toml model --corner tt` on that copy of commit a335153, schematic). The transistor waveforms showed the pfet opening at -7.9 mA with the next on phase starting at once, so the nfet took the reverse current over and the next pulse started from it. The model sent every reverse current through the nfet's body diode to zero before the next pulse. It now leaves the reverse current to the next on phase when that follows at once, and the same parameters give 71.99 %. The clean design opens the pfet with current still flowing forward, so its figures did not move.
 
 ## Zero-current comparator rework
