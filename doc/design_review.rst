@@ -221,10 +221,10 @@ Review of the reworked comparators, the step guard and the model
      - Fix
      - Covered by
    * - 26
-     - The low-VOUT path of case R1 is missing from calb_zcd: at ss_cold with VOUT at 0.85 V, LXHI stays high and ZC never comes, so start-up from an empty output may stall near 0.85 V while the pfet lets current flow back.
-     - medium
+     - The low-VOUT path of case R1 is missing from calb_zcd, so below about 1 V on VOUT the pfet bound ends the off phase with current flowing back, and start-up from an empty output at 50 mV fails at tt.
+     - high
      - None yet; case R1 is reopened.
-     - Listed; a transistor start-up run from 0.8 to 0.9 V at ss_cold would cover it.
+     - Listed; no transistor run of the project covers VOUT from 0.2 to 1.0 V.
    * - 27
      - No row sees the reverse current of the late EN-low trip at the end of a burst (-1.36 mA at ss_cold, -2.1 mA in ff_cold mismatch sample 2); the model ties EN high and ``lx_high_time`` counts only LX above VOUT.
      - medium
@@ -255,7 +255,7 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - Notes
    * - R1
      - open, listed
-     - The rail-powered LX detector of the fix was lost when calb_zcd was reworked, and nothing holds LXHI low below the comparator's headroom. A block deck at ss_cold with VOUT at 0.85 V gave LXHI high for the whole armed time and no ZC, so zero seen comes only from the pfet bound, while the pfet, driven by VOUT alone, lets current flow back. ``empty`` at tt peaks at 14.8 mA (50 mV) and 38.3 mA (400 mV) over its first 200 us but ends at VOUT = 4.4 and 47 mV, far below that range. The whole charge to 1.2 V is run by the model's testbench only.
+     - The fix is not built (case 26): at tt with a 50 mV input the circuit fails to start from an empty output. The model's testbench alone charges an empty output to 1.2 V; ``empty`` covers the first 200 us.
    * - R2
      - fixed
      - ``bias_startup`` reads at most 0.13 uA of inductor current during its 10 us rail ramp at any corner.

@@ -33,7 +33,7 @@ The feedback comparator asserts EN when the divided output falls below VREF. The
 
 In the off phase the nfet opens, C_OFF charges and the zero-current comparator is armed. The synchronous pfet is closed once the latch has seen LX above VOUT (LXHI), and zero current is latched from the first ZC that follows in the same off phase, which opens the pfet. The comparator trips a few millivolts early while EN is high, so that the next on phase takes over what current is left, and drops that offset while EN is low, so that the last pulse of a burst opens the pfet near zero current. The next on phase starts at the later of the off detector and zero current, and only while EN is high. Otherwise the converter idles with the pfet open and the anti-ring switch closed across the inductor. A pulse too small to lift LX ends at the off detector, and a third timer half of the oscillator core opens the pfet after about T_ON/3 if zero current never comes.
 
-On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19.2 to 40.5 us later than its judgement of the core current alone (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic), once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a deck outside the project's benches, not kept, made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). Below about 1 V on VOUT the zero-current comparator has no headroom. The rail-powered LX detector that the plan gives that range is not in the reworked comparator, so start-up from an empty output is shown by the model only, and a stall near 0.85 V at ss_cold is possible and open (`signoff/pending`).
+On a rail ramp as fast as the testbenches' 10 us, the steering latch is held idle until the bias is ready (BIAS_OK, which calb_bias raises 19.2 to 40.5 us later than its judgement of the core current alone (bias_startup, clean-clone runs of commits d99ae07 and ed67893, schematic), once the current-limit reference has settled), and the pfet, whose gate driver runs from VOUT, stays open while the rail ramps up under a charged output. On slower ramps at high temperature BIAS_OK rises far below the rail range, and on a 1 ms ramp at ff_hot the converter was seen switching on the low rail and drawing current back from the output until the rail was up (in a deck outside the project's benches, not kept, made before the settle timer, which delays BIAS_OK by only 19.2 to 40.5 us on the 10 us ramp). Below about 1 V on VOUT the zero-current comparator has no headroom. The rail-powered LX detector that the plan gives that range is not in the reworked comparator, so start-up from an empty output is shown by the model only. At tt with a 50 mV input the circuit fails to start from an empty output: its output stops rising below 1 V, where the pfet bound ends the off phases with current flowing back from the output (open, `signoff/pending`).
 
 ## Electrical characteristics
 

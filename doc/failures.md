@@ -115,7 +115,7 @@ The 250 us and 290 us windows below are scratch decks of the converter benches c
 - **Body-diode tail at the end of a burst.** With the higher trips of the reworked calb_clc, current_limit at tt read 41.9 ns above VOUT + 0.5 V in its last pulse. The built-in early offset (129 against 110 units) opened the pfet with 3.0 mA flowing, EN was low, so no on phase took the current over, and the body diode carried it for 39.5 ns; the same tail gave 52.5 ns at ss_passives_low. The comparator now adds 10 reference units while EN is low, so the last off phase of a burst opens near zero current: 11.4 ns at tt with the pfet opening at -0.48 mA, and 12.0 ns at ss_passives_low (`signoff sim` on the working tree of commit 272ad11, schematic).
 - **A smaller offset on every pulse was not taken.** The same 10 units on every pulse made the comparator late by 42 to 44 ns on the 80 mV/us ramp at ss_cold and ff_cold before mismatch, and mid-burst that lateness turns into reverse current in the next pulse.
 - **What the end-of-burst opening costs.** Where the EN-low trip is late, the last opening of a burst leaves a small reverse current: -1.4 mA at ff_cold and ff_hot and -2.1 mA in ff_cold mismatch sample 2. LX then sits at -0.3 to -0.5 V on the nfet's drain diode for 38 to 58 ns, about 0.2 nC of output charge per burst, with no pulse after it to spoil. With EN low the late side at ss_cold reads about 61 ns, nominal plus 3 sigma over 7 samples on the 80 mV/us ramp.
-- **Low-VOUT path lost in the rework.** The first calb_zcd had a VOUT detector and a rail-powered LX detector for outputs below the comparator's headroom, which the design review's case R1 relies on. The rework dropped both, and the `empty` bench, which ends at VOUT = 4.4 and 47 mV after 200 us, never reached the range where it matters. A block deck at ss_cold (1.62 V rail, EN high) with VOUT at 0.85 V, LX lifted 0.5 V above it and then ramped to 0.1 V below it for 3 us, gave LXHI high for the whole armed time and no ZC, since DNB only reaches 0.85 V and cannot flip the rail-side latch; at 0.90 and 0.95 V ZC came about 1.6 us into the ramp (scratch decks beside the review of this change, not kept). Open.
+- **Low-VOUT path lost in the rework.** The first calb_zcd had a VOUT detector and a rail-powered LX detector for outputs below the comparator's headroom, which the design review's case R1 relies on. The rework dropped both, and the `empty` bench, which ends at VOUT = 4.4 and 47 mV after 200 us, never reached the range where it matters. A block deck at ss_cold (1.62 V rail, EN high) with VOUT at 0.85 V, LX lifted 0.5 V above it and then ramped to 0.1 V below it for 3 us, gave LXHI high for the whole armed time and no ZC, since DNB only reaches 0.85 V and cannot flip the rail-side latch; at 0.90 and 0.95 V ZC came about 1.6 us into the ramp (scratch decks beside the review of this change, not kept). A later whole-converter run at tt with a 50 mV input and the output capacitor started at points below regulation (outside the project's benches, not kept) showed the output stop rising below 1 V: there ZC does not rise in the off phase, zero seen comes only from the pfet bound, and once the inductor current has reached zero the pfet, driven from VOUT, carries current back from the output for the rest of the bound, so such an off phase takes more charge from the output than a pulse delivers. Lower down the pfet is too weak to carry much back, and higher up the comparator sees zero current. At ss_cold with a light load the output rose from each starting point tried, so the stall was not seen at the corner the documents first named for it. Open: start-up from an empty output at 50 mV fails at tt.
 - **Spurious on phase in an idle stretch.** Without the step guard, efficiency_100mv at tt printed one short on phase, an 89 ns NG pulse with EN low in a 15.75 ns step right after a 1 us step, and another at a different place on the tree before the change, so a latch landed in a wrong state inside a step. The converter benches carry the guard since.
 
 ## Oscillator bench

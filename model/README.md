@@ -33,4 +33,4 @@ The defaults are the architecture's budgets. The model bench (`make model`) meas
 
 ## Testbench
 
-`calb_model_tb` runs an efficiency map over 50 to 400 mV and 1 to 100 uA from a 1.15 V pre-charge, taking each point over the whole regulation cycles from the first valley to the third, and two start-ups from an empty output at 50 and 400 mV with 20 uA. It fails when a start-up does not reach its upper threshold, when a regulating point's valley leaves 1.152 to 1.248 V, when an efficiency leaves 0 to 100 %, or when a point of the map does not regulate. It prints the efficiency and valley at 100 mV and 50 uA, the largest reverse current at a pfet opening over every point of the map, whether it regulates or not (`model_reverse_ma`) and the number of failed checks (`model_failures`), and exits with an error when that number is not zero. The model bench judges the last two as rows, so a model that fails its checks is still reported figure by figure. `make model-tb` runs it with the default parameters.
+`calb_model_tb` runs an efficiency map over 50 to 400 mV and 1 to 100 uA from a 1.15 V pre-charge, taking each point over the whole regulation cycles from the first valley to the third, and two start-ups from an empty output at 50 and 400 mV with 20 uA. It fails when a start-up does not reach its upper threshold, when a regulating point's valley leaves 1.152 to 1.248 V, when an efficiency leaves 0 to 100 %, or when a point of the map does not regulate. It prints the efficiency and valley at 100 mV and 50 uA, the largest reverse current at a pfet opening over every point of the map, whether it regulates or not (`model_reverse_ma`) and the number of failed checks (`model_failures`), and exits with an error when that number is not zero. The model bench judges the last two as rows, so a model that fails its checks is still reported figure by figure. `make model-tb` runs it with the default parameters. The circuit does not share the model's start-up at 50 mV: at tt with a 50 mV input it fails to start from an empty output, since its output stops rising below 1 V, where calb_zcd has no headroom (`signoff/pending`).
