@@ -93,7 +93,7 @@ def deck(bench, header, netlist):
 
 
 def spiceinit(folder):
-    """signoff's start-up file for ngspice, which also loads the compiled step guard."""
+    """Text of signoff's start-up file for ngspice, which also loads the compiled step guard; fails when it is missing."""
     try:
         with open(os.path.join(folder, '.spiceinit')) as handle:
             return handle.read()
@@ -101,16 +101,16 @@ def spiceinit(folder):
         raise BenchError('no start-up file from signoff in %s: %s' % (folder, error.strerror))
 
 
-def start(bench, header, netlist, folder, init):
-    """Writes a deck and signoff's start-up file, and starts ngspice on it in its own folder."""
+def start(bench, header, netlist, folder, init_folder):
+    """Writes a deck and starts ngspice on it in its own folder, with signoff's start-up file."""
     work = os.path.join(folder, bench)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, 'run.sp'), 'w') as handle:
         handle.write(deck(bench, header, netlist))
-    with open(os.path.join(work, '.spiceinit'), 'w') as handle:
-        handle.write(init)
     log = open(os.path.join(work, 'run.log'), 'w')
-    process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    # no .spiceinit in the work folder, so ngspice reads the one in SPICE_USERINIT_DIR
+    process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(init_folder)))
     return process, work, log
 
 
@@ -231,13 +231,13 @@ def main():
 
     converter = None
     try:
-        init = spiceinit(init_folder)
+        spiceinit(init_folder)
 
         # the long transistor run beside the block decks, one at a time
-        converter = start(TRANSISTOR, header, netlist, folder, init)
+        converter = start(TRANSISTOR, header, netlist, folder, init_folder)
         blocks = {}
         for bench, names in BLOCKS.items():
-            text, _ = finish(start(bench, header, netlist, folder, init), BLOCK_SECONDS, bench)
+            text, _ = finish(start(bench, header, netlist, folder, init_folder), BLOCK_SECONDS, bench)
             blocks[bench] = require(figures(text), names, bench)
 
         values = parameters(blocks, vdd)
