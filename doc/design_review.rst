@@ -291,7 +291,7 @@ The figures come from the runs named in the README's results, mainly the clean-c
      - Zero seen follows LXHI, and ``pfet_closures`` reads 1 in every 50 mV run; the 2 of an earlier mismatch sample came with steps across the start of an off phase. The 30 mV run outside CI had one off phase with 2.
    * - 19
      - partly fixed
-     - regulation_50mv takes 213 to 782 s of analysis a run (run of commit 2cfb250), and CI 16 minutes and 100 CPU minutes on eight cores. ff_cold alone is over 10 CPU minutes (listed). The 30 mV bench runs outside CI, 2,128 s at tt.
+     - regulation_50mv takes 213 to 782 s of analysis a run (clean-clone run of commit 2cfb250), and CI 16 minutes and 100 CPU minutes on eight cores (clean-clone run of commit 0559759). ff_cold alone is over 10 CPU minutes (listed). The 30 mV bench runs outside CI, 2,128 s at tt.
    * - 20
      - fixed
      - ``lx_high_time`` reads 1.9 to 16.8 ns over the corners. The 429 ns at ff_hot and 168 ns at ss_cold of earlier runs came from solver steps across the start of an off phase, and the 41.9 ns at tt after case 23's fix from the end of a burst (case 24).
